@@ -1,0 +1,1 @@
+"""Sizing, generation and layout of the SAR back end's latched comparator."""
