@@ -1,0 +1,70 @@
+SAR comparator design notes
+===========================
+
+The block
+---------
+
+``sar_comparator`` decides the sign of a differential input for the 8-bit SAR back end. It evaluates while ``clk`` is high and resets while it is low, and each phase of the 640 MHz clock lasts 781 ps. The decision is held by an SR stage through the reset phase, and ``valid`` tells the SAR logic that the outputs carry the decision of the present evaluate phase.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``clk``
+     - input
+     - SAR clock. High evaluates, low resets.
+   * - ``inp``, ``inn``
+     - input
+     - differential input, common mode 0.6 V
+   * - ``outp``, ``outn``
+     - output
+     - decision, ``outp`` high when ``inp`` is above ``inn``, 10 fF load each
+   * - ``valid``
+     - output
+     - high once the outputs agree with this phase's decision, low in reset
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.14 V to 1.20 V
+
+Blocks
+------
+
+The netlist has one subcircuit a block, and the generator names them after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - subcircuit
+     - contents
+   * - ``xclock``
+     - ``sar_comparator_clock``
+     - two inverters from ``clk`` to the internal clock ``clki``
+   * - ``xlatch``
+     - ``sar_comparator_latch``
+     - StrongARM latch with a native ``nfet_03v3_nvt`` input pair, tail, cross-coupled pair on ``x`` and ``y``, reset switches on ``p``, ``q``, ``x`` and ``y``
+   * - ``xclaims``
+     - ``sar_comparator_claims``
+     - the two claims, each an inverter on one latch node
+   * - ``xsr``
+     - ``sar_comparator_sr``
+     - NOR SR stage driving ``outp`` and ``outn``
+   * - ``xflag``
+     - ``sar_comparator_valid``
+     - ``valid`` = (claim P and ``outp`` and not ``outn``) or (claim N and ``outn`` and not ``outp``)
+
+When ``inp`` is above ``inn`` the input device on the ``p`` side draws more current, so ``x`` falls and claim P rises. Claim P sets ``outp`` through the SR stage. Both claims are low in reset, so the SR stage holds and ``valid`` falls.
+
+Claims
+------
+
+Each claim is an inverter on its own latch node whose PMOS takes its source from the other node. Claim P therefore rises only once ``x`` is a PMOS threshold below ``y``. While the latch is metastable the two nodes sit together, both pull-ups are off and both claims stay low, so the SR stage keeps the previous decision and ``valid`` stays low. A plain inverter would let a claim rise on a metastable node that has fallen past its threshold, and ``valid`` would then present the previous decision as the new one. The case is described in the design review table and simulated in ``studies/valid_metastable``.
+
+Fingers and sizes
+-----------------
+
+The sizes file gives each device role a model, a total width, a length and a finger count. The netlist writes every device as one finger of width W/nf with a multiplier of nf, in both ``m`` and ``mult``. We avoid ``nf`` above 1 because the kit's ngspice models then give several times too little drive, and ``mult`` must follow ``m`` because the kit scales its mismatch draw by it. The layout may group the fingers as it likes, because LVS merges parallel devices.
+
+Until the sizer exists, ``sizes/sar_comparator.json`` holds a hand-picked first cut, and ``make`` copies it to ``build/sizes/``, where the sizer will write its own.
