@@ -65,6 +65,6 @@ Each claim is an inverter on its own latch node whose PMOS takes its source from
 Fingers and sizes
 -----------------
 
-The sizes file gives each device role a model, a total width, a length and a finger count. The netlist writes every device as one finger of width W/nf with a multiplier of nf, in both ``m`` and ``mult``. We avoid ``nf`` above 1 because the kit's ngspice models then give several times too little drive, and ``mult`` must follow ``m`` because the kit scales its mismatch draw by it. The layout may group the fingers as it likes, because LVS merges parallel devices.
+The sizes file gives each device role a model, a total width, a length and a finger count. The netlist writes every device as one finger of width W/nf with a multiplier of nf, in both ``m`` and ``mult``. We avoid ``nf`` above 1 because the kit's ngspice models can then give far too little drive (``studies/fingers``), and ``mult`` must follow ``m`` because the kit scales its mismatch draw by it. The layout may group the fingers as it likes, because LVS merges parallel devices.
 
 Until the sizer exists, ``sizes/sar_comparator.json`` holds a hand-picked first cut, and ``make`` copies it to ``build/sizes/``, where the sizer will write its own.

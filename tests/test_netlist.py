@@ -3,7 +3,8 @@ import json
 import pytest
 
 from snelatch import netlist, sizes
-from snelatch.spice.netlist import NetlistError, flatten, parse
+from snelatch.spice import netlist as reader
+from snelatch.spice.netlist import NetlistError
 
 from conftest import ROOT
 
@@ -16,7 +17,7 @@ def first_cut():
 
 
 def devices(text):
-    return flatten(parse(text), "sar_comparator")
+    return reader.flatten(reader.parse(text)).transistors
 
 
 # Hdl21 and the plain templates
@@ -28,26 +29,26 @@ def test_hdl21_and_plain_agree_device_by_device(first_cut):
     from_hdl21 = devices(netlist.write(first_cut))
     from_plain = devices(netlist.write(first_cut, plain=True))
     assert len(from_hdl21) == 47
-    assert sorted(from_hdl21, key=lambda d: d.path) == sorted(from_plain, key=lambda d: d.path)
+    assert sorted(from_hdl21, key=lambda d: d.name) == sorted(from_plain, key=lambda d: d.name)
 
 
 def test_top_ports_in_order(first_cut):
-    top = parse(netlist.write(first_cut, plain=True))["sar_comparator"]
+    top = reader.parse(netlist.write(first_cut, plain=True))["sar_comparator"]
     assert top.ports == ["clk", "inp", "inn", "outp", "outn", "valid", "vdd", "vss"]
 
 
 def test_fingers_are_written_as_multiplier(first_cut):
-    pair = [d for d in devices(netlist.write(first_cut, plain=True)) if d.path.startswith("xlatch/xinput")]
+    pair = [d for d in devices(netlist.write(first_cut, plain=True)) if d.name.startswith("latch.input")]
     size = first_cut["input"]
     assert [d.model for d in pair] == ["nfet_03v3_nvt"] * 2
-    assert all(d.w * d.fingers == pytest.approx(size.w) for d in pair)
+    assert all(d.total_width == pytest.approx(size.w) and d.count == size.nf for d in pair)
 
 
 # Claims are filtered against the opposite latch node
 
 def test_claim_pullups_are_sourced_from_the_other_node(first_cut):
-    found = {d.path: d for d in devices(netlist.write(first_cut, plain=True))}
-    claim_p, claim_n = found["xclaims/xclaimp_p"], found["xclaims/xclaimn_p"]
+    found = {d.name: d for d in devices(netlist.write(first_cut, plain=True))}
+    claim_p, claim_n = found["claims.claimp_p"], found["claims.claimn_p"]
     assert (claim_p.gate, claim_p.source, claim_p.drain) == ("x", "y", "claimp")
     assert (claim_n.gate, claim_n.source, claim_n.drain) == ("y", "x", "claimn")
 
@@ -115,15 +116,85 @@ def test_unknown_device_fails(tmp_path):
 
 # Netlist reader
 
+SMALL = """* two levels, both record styles
+.SUBCKT inverter
++ a y vdd vss
+* No parameters
+xn
++ y a vss vss
++ sky130_fd_pr__nfet_01v8
++ w='1' l='0.15' nf='1' ad='int((nf+1)/2) * w/nf * 0.29' mult='2' m='2'
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=3 m=1
+.ENDS
+
+.SUBCKT chain in out vdd vss
+xfirst
++ in middle vdd vss
++ inverter
+xsecond in2 out vdd vss inverter
+xtie middle in2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ENDS
+"""
+
+
+def flat(text):
+    return reader.flatten(reader.parse(text))
+
+
+# Netlist reader
+
+def test_small_netlist_flattens_with_local_nets_named_by_path():
+    circuit = flat(SMALL)
+    assert circuit.name == "chain"
+    assert circuit.ports == ["in", "out", "vdd", "vss"]
+    found = {t.name: t for t in circuit.transistors}
+    assert sorted(found) == ["first.n", "first.p", "second.n", "second.p", "tie"]
+    assert (found["first.n"].drain, found["first.n"].gate, found["first.n"].source) == ("middle", "in", "vss")
+    assert (found["second.p"].drain, found["second.p"].gate) == ("out", "in2")
+    assert found["tie"].body == "vss"
+
+
+def test_only_m_and_nf_multiply_and_w_is_split_over_fingers():
+    found = {t.name: t for t in flat(SMALL).transistors}
+    assert (found["first.n"].w, found["first.n"].count) == (1.0, 2)
+    assert (found["first.p"].w, found["first.p"].count) == (1.0, 3)
+    assert found["first.p"].total_width == pytest.approx(3.0)
+    assert found["tie"].count == 1
+
+
+def test_local_nets_of_two_instances_stay_apart():
+    text = SMALL.replace("xn\n+ y a vss vss", "xn\n+ y a inner vss").replace(
+        "xp y a vdd vdd", "xp inner a vdd vdd")
+    found = {t.name: t for t in flat(text).transistors}
+    assert found["first.n"].source == "first.inner"
+    assert found["second.n"].source == "second.inner"
+
+
 @pytest.mark.parametrize("text, message", [
-    ("+ a b\n", "continuation"),
-    (".SUBCKT top a b\nx1 a b c cell\n", "no .ENDS"),
-    (".SUBCKT top a\nxm a a a a sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2\n.ENDS\n", "nf = 1"),
-    (".SUBCKT top a\nxm a a a sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ENDS\n", "four nets"),
-    (".SUBCKT top a\nxm a a a a sky130_fd_pr__nfet_01v8 l=0.15\n.ENDS\n", "parameter w"),
-    (".SUBCKT top a\nxm a a mystery\n.ENDS\n", "unknown cell"),
-    ("", "no subcircuit"),
+    (SMALL.replace(".ENDS\n\n.SUBCKT chain", "\n.SUBCKT chain"), "inside subcircuit"),
+    (SMALL.rsplit(".ENDS", 1)[0], "has no .ENDS"),
+    (SMALL.replace("+ inverter", "+ inverted"), "unknown cell inverted"),
+    (SMALL.replace("w=0.42", "w=wide"), "not a number"),
+    (SMALL.replace("w=0.42 l=0.15", "l=0.15"), "has no w"),
+    (SMALL.replace("xtie middle in2 vss vss", "xtie middle in2 vss"), "3 terminals"),
+    (SMALL.replace("xsecond in2 out vdd vss", "xsecond in2 out vdd"), "3 nets for 4 ports"),
+    (SMALL.replace("xtie", "mtie"), "cannot read"),
+    (SMALL.replace("w=0.42", "w = = 0.42"), "cannot read"),
+    ("+ w=1\n", "continuation"),
+    ("* only a comment\n", "no subcircuit"),
 ])
-def test_garbled_netlists_fail(text, message):
+def test_garbled_netlist_fails_with_its_reason(text, message):
     with pytest.raises(NetlistError, match=message):
-        flatten(parse(text), "top")
+        flat(text)
+
+
+def test_two_top_cells_are_refused():
+    with pytest.raises(NetlistError, match="top cell"):
+        flat(SMALL + "\n.SUBCKT other a\nxt a a a a sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ENDS\n")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read the netlist"):
+        reader.read(tmp_path / "absent.spice")
+
+

@@ -33,7 +33,7 @@ def transistor(module, name, size, drain, gate, source, body):
     if size.model not in DEVICES:
         raise SizesError(f"{name}: no Hdl21 device for {size.model}")
     # Fingers are written as a multiplier of one-finger devices, because the kit's
-    # models give several times too little current for nf above 1 in ngspice 45.
+    # models can give far too little current for nf above 1 in ngspice 45.
     # mult scales the kit's mismatch draw, m the instance.
     params = sky130.MosParams(w=round(size.finger_width, 6), l=size.l, nf=1, mult=size.nf, m=size.nf)
     nets = {port: getattr(module, net) for port, net in

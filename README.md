@@ -32,4 +32,4 @@ The project needs these tools on the machine. `.ci/run` checks for them and inst
 
 Hdl21 (`hdl21` and `sky130-hdl21` 7.0.0) writes every netlist, and we run ngspice ourselves in batch mode with our own decks. Hdl21's own simulation interface is not used, because `vlsirtools` 7.0.0 cannot read the raw files of ngspice 45: it stops with "Invalid flags" on the `Command:` line of the raw header. Where the venv is absent, `snelatch.netlist` falls back to plain SPICE templates that write the same devices, and a test holds the two equal device by device.
 
-Each transistor is written as one finger with a multiplier (`m` and `mult`), because the kit's ngspice models give several times too little drive for `nf` above 1.
+Each transistor is written as one finger with a multiplier (`m` and `mult`), because the kit's ngspice models can give far too little drive for `nf` above 1 (`studies/fingers`).
