@@ -1,0 +1,152 @@
+import pytest
+
+from snelatch import netlist as writer, sizes
+from snelatch.layout import LayoutError, centroid, devices, floorplan
+from snelatch.spice import netlist
+from snelatch.layout.__main__ import main
+from snelatch.layout import rules
+
+from conftest import ROOT
+
+def flat(text):
+    return netlist.flatten(netlist.parse(text))
+
+
+def test_first_cut_netlist_holds_the_pair_and_47_entries():
+    text = writer.write(sizes.load(ROOT / "sizes" / "sar_comparator.json"), plain=True)
+    circuit = flat(text)
+    assert circuit.ports == ["clk", "inp", "inn", "outp", "outn", "valid", "vdd", "vss"]
+    assert len(circuit.transistors) == 47
+    plus, minus = floorplan.input_pair(circuit)
+    assert (plus.gate, minus.gate, plus.source) == ("inp", "inn", minus.source)
+
+
+def test_command_line_stops_on_a_garbled_netlist(tmp_path):
+    broken = tmp_path / "broken.spice"
+    broken.write_text("this is no netlist\n")
+    with pytest.raises(SystemExit) as stop:
+        main([str(broken), str(tmp_path / "layout")])
+    assert str(stop.value.code).startswith("snelatch layout:")
+    assert not list((tmp_path / "layout").glob("*.tcl"))
+
+
+def test_transistors_cannot_be_drawn_without_magic(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LayoutError, match="magic is not on PATH"):
+        devices.probe([devices.Variant("nfet_01v8", 1.0, 0.15, 1)], tmp_path / "devices")
+
+
+# Common centroid
+
+@pytest.mark.parametrize("number", [4, 8, 12, 16])
+def test_each_side_of_the_pair_has_one_centroid(number):
+    rows = centroid.pattern(number)
+    where = centroid.centroids(rows)
+    assert where["A"] == pytest.approx(where["B"])
+    assert all(row[0] == row[-1] == centroid.DUMMY for row in rows)
+    assert all(row.count("A") == row.count("B") == number // 2 for row in rows)
+
+
+def test_eight_units_are_abba_over_baab():
+    assert ["".join(row) for row in centroid.pattern(8)] == ["DABBAABBAD", "DBAABBAABD"]
+
+
+def test_centroid_means_are_taken_per_device():
+    assert centroid.centroids([["A", "B", "B"], ["B", "A", "A"]]) == {"A": (1, 2 / 3), "B": (1, 1 / 3)}
+    assert centroid.centroids([["B", "A"]]) == {"B": (0, 0), "A": (1, 0)}
+
+
+@pytest.mark.parametrize("number", [2, 6, 10])
+def test_unit_counts_off_a_multiple_of_four_are_refused(number):
+    with pytest.raises(LayoutError, match="multiple of four"):
+        centroid.pattern(number)
+
+
+def test_fingers_are_regrouped_into_four_equal_units_of_the_same_width():
+    assert centroid.units(8, 3.75) == (8, 3.75)
+    assert centroid.units(6, 1.0) == (8, 0.75)
+    assert centroid.units(3, 0.56) == (4, 0.42)
+
+
+def test_units_just_below_the_narrowest_finger_are_refused():
+    with pytest.raises(LayoutError, match="at least 0.42"):
+        centroid.units(3, 0.55)
+
+
+# Placement
+
+def fake_shape(fingers, pitch):
+    """Strips 0.23 um wide at `pitch`, with a pad over each gate between them."""
+    strips = tuple(devices.Box(10 + index * pitch, 20, 56 + index * pitch, 100) for index in range(fingers + 1))
+    pads = tuple(devices.Box(strip.x1 + 4, 130, strip.x1 + pitch - 50, 176) for strip in strips[:-1])
+    width = strips[-1].x1 + 10
+    return devices.Shape(devices.Variant("nfet_01v8", 1.0, 0.15, fingers), width, 190, strips, pads, strips + pads)
+
+
+@pytest.mark.parametrize("pitch, direct", [(rules.um(0.44), False), (rules.um(1.19), True)])
+def test_no_two_stub_columns_of_a_row_come_closer_than_the_gap(pitch, direct):
+    cells = [floorplan.Cell(f"c{index}", fake_shape(fingers, pitch), ["a"] * (fingers + 1), ["g"] * fingers,
+                            ["t"] * fingers) for index, fingers in enumerate([1, 3, 2, 1])]
+    assert all(cell.direct == direct for cell in cells)
+    floorplan.place_row(cells, 0, -rules.COLUMN_GAP)
+    columns = sorted(pin.x for cell in cells for pin in floorplan.cell_pins(cell, 0))
+    assert len(columns) == sum(len(cell.strips) + (len(cell.gates) if direct else 1) for cell in cells)
+    assert min(right - left for left, right in zip(columns, columns[1:])) >= rules.COLUMN_GAP
+
+
+def test_a_gate_pad_just_too_close_to_a_strip_takes_a_bar():
+    near = fake_shape(1, 2 * rules.COLUMN_GAP - 1)
+    far = fake_shape(1, 2 * rules.COLUMN_GAP + 60)
+    assert not floorplan.direct_gates(near)
+    assert floorplan.direct_gates(far)
+
+
+def test_tracks_share_a_row_only_when_their_spans_are_apart():
+    band = floorplan.Band("test", "n", [])
+    far = rules.METAL3_SPACE + 2 * rules.TRACK_END
+    band.pins = [floorplan.Pin("a", 0), floorplan.Pin("a", 400), floorplan.Pin("b", 400 + far),
+                 floorplan.Pin("b", 800 + far), floorplan.Pin("c", 400 + far - 1), floorplan.Pin("c", 500 + far)]
+    floorplan.pack_tracks(band, {})
+    assert band.tracks["a"] == band.tracks["b"] == 0
+    assert band.tracks["c"] == 1
+
+
+# The drawn pair, from Magic's own cells
+
+@pytest.fixture(scope="module")
+def first_cut_layout(tmp_path_factory):
+    text = writer.write(sizes.load(ROOT / "sizes" / "sar_comparator.json"), plain=True)
+    circuit = flat(text)
+    shapes = devices.probe(floorplan.variants(circuit), tmp_path_factory.mktemp("devices"))
+    return circuit, floorplan.build(circuit, shapes)
+
+
+def test_drawn_pair_has_one_centroid_and_its_full_width(first_cut_layout):
+    circuit, layout = first_cut_layout
+    plus, minus = floorplan.input_pair(circuit)
+    middles = {}
+    for side in (plus, minus):
+        fingers = [finger for finger in layout.fingers if finger.owner == side.name]
+        assert sum(finger.w for finger in fingers) == pytest.approx(side.total_width, rel=0.01)
+        middles[side.leaf] = (sum(f.x for f in fingers) / len(fingers), sum(f.y for f in fingers) / len(fingers))
+    assert middles["input_p"] == pytest.approx(middles["input_n"])
+
+
+def test_every_transistor_is_drawn_at_its_full_width(first_cut_layout):
+    circuit, layout = first_cut_layout
+    for transistor in circuit.transistors:
+        drawn = sum(finger.w for finger in layout.fingers if finger.owner == transistor.name)
+        assert drawn == pytest.approx(transistor.total_width, rel=0.01), transistor.name
+
+
+def test_pair_rows_end_in_dummies_tied_to_ground(first_cut_layout):
+    _, layout = first_cut_layout
+    for band in layout.bands[:2]:
+        first, last = band.cells[0], band.cells[-1]
+        assert first.owners == last.owners == ["dummy"]
+        assert set(first.strips + first.gates + last.strips + last.gates) == {"vss"}
+
+
+def test_every_port_is_labelled_once_in_netlist_order(first_cut_layout):
+    circuit, layout = first_cut_layout
+    assert [net for net, _ in layout.labels] == circuit.ports
