@@ -50,12 +50,12 @@ The netlist has one subcircuit a block, and the generator names them after it.
      - the two claims, each an inverter on one latch node
    * - ``xsr``
      - ``sar_comparator_sr``
-     - NOR SR stage driving ``outp`` and ``outn``
+     - SR stage driving ``outp`` and ``outn``, a pair of cross-coupled inverters that each claim sets through an NMOS
    * - ``xflag``
      - ``sar_comparator_valid``
      - ``valid`` = (claim P and ``outp`` and not ``outn``) or (claim N and ``outn`` and not ``outp``)
 
-When ``inp`` is above ``inn`` the input device on the ``p`` side draws more current, so ``x`` falls and claim P rises. Claim P sets ``outp`` through the SR stage. Both claims are low in reset, so the SR stage holds and ``valid`` falls.
+When ``inp`` is above ``inn`` the input device on the ``p`` side draws more current, so ``x`` falls and claim P rises. Claim P pulls ``outn`` low against its keeper, and the other inverter of the pair then raises ``outp`` through a single PMOS. We use this set-by-NMOS latch rather than a NOR latch because a NOR latch raises its output through two PMOS in series, which at 1.14 V and ss -40 C is the slowest stage of the block (``studies/first_cut``). Both claims are low in reset, so the SR stage holds and ``valid`` falls.
 
 Claims
 ------

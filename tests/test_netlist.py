@@ -28,7 +28,7 @@ def test_hdl21_and_plain_agree_device_by_device(first_cut):
 
     from_hdl21 = devices(netlist.write(first_cut))
     from_plain = devices(netlist.write(first_cut, plain=True))
-    assert len(from_hdl21) == 47
+    assert len(from_hdl21) == 45
     assert sorted(from_hdl21, key=lambda d: d.name) == sorted(from_plain, key=lambda d: d.name)
 
 

@@ -85,13 +85,14 @@ def claims(sizes):
 
 
 def sr_stage(sizes):
-    m = block("sar_comparator_sr", ["claimp", "claimn", "outp>", "outn>", "vdd", "vss"], ["uppern", "upperp"])
-    down, up = role(sizes, "sr_n"), role(sizes, "sr_p")
-    for out, claim, other, upper in (("outn", "claimp", "outp", "uppern"), ("outp", "claimn", "outn", "upperp")):
-        transistor(m, f"{out}_claim_n", down, out, claim, "vss", "vss")
-        transistor(m, f"{out}_hold_n", down, out, other, "vss", "vss")
-        transistor(m, f"{out}_claim_p", up, out, claim, upper, "vdd")
-        transistor(m, f"{out}_hold_p", up, upper, other, "vdd", "vdd")
+    # A claim pulls its opposite output low against the keeper, and the keeper's other
+    # inverter then raises the decided output through a single PMOS.
+    m = block("sar_comparator_sr", ["claimp", "claimn", "outp>", "outn>", "vdd", "vss"])
+    set_n, keep_n, keep_p = role(sizes, "sr_set_n"), role(sizes, "sr_n"), role(sizes, "sr_p")
+    for out, claim, other in (("outn", "claimp", "outp"), ("outp", "claimn", "outn")):
+        transistor(m, f"{out}_claim_n", set_n, out, claim, "vss", "vss")
+        transistor(m, f"{out}_keep_n", keep_n, out, other, "vss", "vss")
+        transistor(m, f"{out}_keep_p", keep_p, out, other, "vdd", "vdd")
     return m
 
 

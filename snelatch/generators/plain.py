@@ -62,12 +62,11 @@ def claims(sizes):
 
 def sr_stage(sizes):
     lines = []
-    for out, claim, other, upper in (("outn", "claimp", "outp", "uppern"), ("outp", "claimn", "outn", "upperp")):
+    for out, claim, other in (("outn", "claimp", "outp"), ("outp", "claimn", "outn")):
         lines += [
-            device(sizes, "sr_n", f"{out}_claim_n", out, claim, "vss", "vss"),
-            device(sizes, "sr_n", f"{out}_hold_n", out, other, "vss", "vss"),
-            device(sizes, "sr_p", f"{out}_claim_p", out, claim, upper, "vdd"),
-            device(sizes, "sr_p", f"{out}_hold_p", upper, other, "vdd", "vdd"),
+            device(sizes, "sr_set_n", f"{out}_claim_n", out, claim, "vss", "vss"),
+            device(sizes, "sr_n", f"{out}_keep_n", out, other, "vss", "vss"),
+            device(sizes, "sr_p", f"{out}_keep_p", out, other, "vdd", "vdd"),
         ]
     return subcircuit("sar_comparator_sr", ["claimp", "claimn", "outp", "outn", "vdd", "vss"], lines)
 
