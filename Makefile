@@ -32,16 +32,32 @@ build/netlist/$(CELL).spice: build/sizes/$(CELL).json $(wildcard snelatch/*.py s
 
 # layout begin
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
-layout: build/gds/$(CELL).gds
+.PHONY: lef
+
+layout: build/gds/$(CELL).gds lef
+
+lef: build/lef/$(CELL).lef
 
 # Magic can exit 0 without writing anything, so the recipe looks for the GDS
 build/gds/$(CELL).gds: build/netlist/$(CELL).spice $(wildcard snelatch/layout/*.py)
 	$(PYTHON) -m snelatch.layout $< build/layout --gds $@
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) build/layout/$(CELL).tcl < /dev/null > build/layout/magic.log 2>&1 \
+	$(MAGIC) build/layout/$(CELL).tcl < /dev/null > build/layout/magic.log 2>&1 \
 		|| { tail -n 5 build/layout/magic.log; exit 1; }
 	test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
+
+# The abstract is read back from the GDS, and its first line names the generator. views/$(CELL).lef is the
+# committed copy, which signoff's rebuilt check holds equal to this file
+build/lef/$(CELL).lef: build/gds/$(CELL).gds
+	rm -f build/layout/$(CELL).lef $@
+	$(MAGIC) build/layout/$(CELL).lef.tcl < /dev/null > build/layout/lef.log 2>&1 \
+		|| { tail -n 5 build/layout/lef.log; exit 1; }
+	test -s build/layout/$(CELL).lef || { echo "magic wrote no LEF, see build/layout/lef.log"; exit 1; }
+	mkdir -p $(dir $@)
+	{ echo '# $(CELL) abstract, written by Magic lef write -hide from the GDS that snelatch.layout draws'; \
+		cat build/layout/$(CELL).lef; } > $@
 # layout end
 
 # signoff exits 0 on SIGNOFF OPEN, when everything that failed is pending

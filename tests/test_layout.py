@@ -12,11 +12,11 @@ def flat(text):
     return netlist.flatten(netlist.parse(text))
 
 
-def test_first_cut_netlist_holds_the_pair_and_47_entries():
+def test_first_cut_netlist_holds_the_pair_and_45_entries():
     text = writer.write(sizes.load(ROOT / "sizes" / "sar_comparator.json"), plain=True)
     circuit = flat(text)
     assert circuit.ports == ["clk", "inp", "inn", "outp", "outn", "valid", "vdd", "vss"]
-    assert len(circuit.transistors) == 47
+    assert len(circuit.transistors) == 45
     plus, minus = floorplan.input_pair(circuit)
     assert (plus.gate, minus.gate, plus.source) == ("inp", "inn", minus.source)
 
@@ -80,7 +80,9 @@ def fake_shape(fingers, pitch):
     strips = tuple(devices.Box(10 + index * pitch, 20, 56 + index * pitch, 100) for index in range(fingers + 1))
     pads = tuple(devices.Box(strip.x1 + 4, 130, strip.x1 + pitch - 50, 176) for strip in strips[:-1])
     width = strips[-1].x1 + 10
-    return devices.Shape(devices.Variant("nfet_01v8", 1.0, 0.15, fingers), width, 190, strips, pads, strips + pads)
+    channels = tuple(devices.Box(left.x1 + 4, 10, right.x0 - 4, 110) for left, right in zip(strips, strips[1:]))
+    return devices.Shape(devices.Variant("nfet_01v8", 1.0, 0.15, fingers), width, 190, strips, pads, strips + pads,
+                         channels, devices.Box(0, 10, width, 110), strips)
 
 
 @pytest.mark.parametrize("pitch, direct", [(rules.um(0.44), False), (rules.um(1.19), True)])
@@ -150,3 +152,83 @@ def test_pair_rows_end_in_dummies_tied_to_ground(first_cut_layout):
 def test_every_port_is_labelled_once_in_netlist_order(first_cut_layout):
     circuit, layout = first_cut_layout
     assert [net for net, _ in layout.labels] == circuit.ports
+
+
+def test_dummies_keep_the_pair_length_and_are_tied_to_the_ring_alone(first_cut_layout):
+    circuit, layout = first_cut_layout
+    plus, _ = floorplan.input_pair(circuit)
+    for band in layout.bands[:2]:
+        first, last = band.cells[0], band.cells[-1]
+        assert first.shape.variant.l == last.shape.variant.l == plus.l
+        assert (first.butted, last.butted) == ("left", "right")
+        assert floorplan.cell_pins(first, 0) == floorplan.cell_pins(last, 0) == []
+        for dummy in (first, last):
+            diffusion = dummy.shape.diffusion.moved(dummy.x, dummy.y)
+            gaps = [max(tap.x0 - diffusion.x1, diffusion.x0 - tap.x1) for tap in layout.taps
+                    if tap.y0 <= diffusion.y0 and diffusion.y1 <= tap.y1]
+            assert 0 <= min(gaps) < rules.BUTTED_TAP_TO_GATE
+
+
+def test_every_input_finger_is_within_reach_of_the_guard_ring(first_cut_layout):
+    circuit, layout = first_cut_layout
+    names = {side.name for side in floorplan.input_pair(circuit)}
+    diffusions = [finger.diffusion for finger in layout.fingers if finger.owner in names]
+    reach = floorplan.guard_reach(layout.taps, diffusions)
+    assert reach == layout.reach
+    assert set(reach) == {"left", "right", "bottom", "top"}
+    assert max(reach.values()) < rules.GUARD_REACH
+
+
+# Guard ring reach, in 5 nm steps around fingers 1 um wide and 4 um tall
+
+def ring_taps(x0, y0, x1, y1):
+    """The four sides of a ring 0.5 um wide whose inner edge is the box given."""
+    return floorplan.ring_sides(devices.Box(x0 - 100, y0 - 100, x1 + 100, y1 + 100), 100)
+
+
+def finger(x, y, width=200):
+    return devices.Box(x, y, x + width, y + 800)
+
+
+@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
+def test_a_finger_at_the_reach_passes_and_one_step_further_fails(side):
+    for gap, passes in ((rules.GUARD_REACH, True), (rules.GUARD_REACH + 1, False)):
+        gaps = {"left": 100, "bottom": 100, "right": 100, "top": 100, side: gap}
+        taps = ring_taps(-gaps["left"], -gaps["bottom"], 200 + gaps["right"], 800 + gaps["top"])
+        if passes:
+            assert floorplan.guard_reach(taps, [finger(0, 0)])[side] == rules.GUARD_REACH
+        else:
+            with pytest.raises(LayoutError, match=f"from the {side} side"):
+                floorplan.guard_reach(taps, [finger(0, 0)])
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_the_farthest_outer_finger_sets_the_reach_in_either_order(flip):
+    fingers = [finger(300, 100, 600), finger(350, 1000, 600)]
+    reach = floorplan.guard_reach(ring_taps(0, 0, 1000, 1900), fingers[::-1] if flip else fingers)
+    assert reach == {"left": 350, "bottom": 100, "right": 100, "top": 100}
+
+
+def test_a_finger_behind_another_does_not_count():
+    fingers = [finger(100, 100, 500), finger(600, 100, 500), finger(1100, 100, 500)]
+    reach = floorplan.guard_reach(ring_taps(0, 0, 1700, 1000), fingers)
+    assert reach == {"left": 100, "bottom": 100, "right": 100, "top": 100}
+
+
+def test_a_tongue_of_the_ring_counts_as_ring():
+    taps = ring_taps(0, 0, 1000, 1000) + [devices.Box(0, 100, 200, 900)]
+    assert floorplan.guard_reach(taps, [finger(500, 100, 400)])["left"] == 300
+    with pytest.raises(LayoutError, match="from the left side"):
+        floorplan.guard_reach(taps[:-1], [finger(500, 100, 400)])
+
+
+def test_the_reach_fails_without_fingers_or_with_an_open_ring():
+    taps = ring_taps(0, 0, 400, 1000)
+    with pytest.raises(LayoutError, match="no input finger"):
+        floorplan.guard_reach(taps, [])
+    left_open = [box for box in taps if box.x1 != 0]
+    assert len(left_open) == 3
+    with pytest.raises(LayoutError, match="no guard ring on its left"):
+        floorplan.guard_reach(left_open, [finger(100, 100)])
+    with pytest.raises(LayoutError, match="has no guard ring"):
+        floorplan.guard_reach(taps, [finger(600, 100)])

@@ -8,6 +8,10 @@ from pathlib import Path
 from . import LayoutError
 
 CHANNELS = {"nmos", "pmos", "nmoslvt", "pmoslvt", "pmoshvt", "nnmos", "mvnmos", "mvpmos", "mvnnmos"}
+CONTACTS = {"ndiffc", "pdiffc", "mvndiffc", "mvpdiffc"}
+DIFFUSIONS = {"ndiff", "pdiff", "mvndiff", "mvpdiff"} | CONTACTS
+# Magic keeps contacts on layers of their own, so local interconnect is the union of these
+LOCAL = {"locali", "viali", "polycont", "mvpolycont"} | CONTACTS
 SKIPPED = {"checkpaint", "properties", "labels", "end"}
 
 
@@ -54,6 +58,9 @@ class Shape:
     strips: tuple
     pads: tuple
     metal: tuple
+    channels: tuple
+    diffusion: Box
+    local: tuple
 
     @property
     def top_metal(self):
@@ -106,6 +113,11 @@ def shape(variant, text, path):
     bottom = min(box.y0 for box in channels)
     top = max(box.y1 for box in channels)
     metal = [box.moved(-x0, -y0) for box in groups(layers["metal1"])]
+    local = [box.moved(-x0, -y0) for box in groups([b for name in LOCAL for b in layers.get(name, [])])]
+    diffusions = [box for name, boxes in layers.items() if name in DIFFUSIONS | CHANNELS for box in boxes]
+    diffusion = Box(min(b.x0 for b in diffusions) - x0, min(b.y0 for b in diffusions) - y0,
+                    max(b.x1 for b in diffusions) - x0, max(b.y1 for b in diffusions) - y0)
+    gates = sorted((box.moved(-x0, -y0) for box in groups(channels)), key=lambda b: b.x0)
     strips = sorted((box for box in metal if box.y0 < top + 1 - y0 and box.y1 > bottom - y0), key=lambda b: b.x0)
     pads = sorted((box for box in metal if box.y0 >= top - y0), key=lambda b: b.x0)
     if len(strips) != variant.nf + 1 or len(pads) != variant.nf:
@@ -113,7 +125,10 @@ def shape(variant, text, path):
                           f"for {variant.nf} fingers of {variant.model}")
     if len({(pad.y0, pad.y1) for pad in pads}) != 1:
         raise LayoutError(f"{path}: the gate pads of {variant} are not in one row")
-    return Shape(variant, x1 - x0, y1 - y0, tuple(strips), tuple(pads), tuple(metal))
+    if len(gates) != variant.nf:
+        raise LayoutError(f"{path}: found {len(gates)} channels for {variant.nf} fingers of {variant.model}")
+    return Shape(variant, x1 - x0, y1 - y0, tuple(strips), tuple(pads), tuple(metal), tuple(gates), diffusion,
+                 tuple(local))
 
 
 def magic_command(script):

@@ -24,6 +24,7 @@ class Cell:
     x: int = 0
     y: int = 0
     via: int = None
+    butted: str = None
 
     @property
     def direct(self):
@@ -51,6 +52,7 @@ class Band:
     tracks: dict = field(default_factory=dict)
     spans: dict = field(default_factory=dict)
     count: int = 0
+    offset: int = 0
 
     def track_y(self, net):
         return self.y0 + r.TRACK // 2 + self.tracks[net] * r.TRACK_PITCH
@@ -62,6 +64,7 @@ class Finger:
     x: int
     y: int
     w: float
+    diffusion: Box
 
 
 @dataclass
@@ -75,6 +78,8 @@ class Layout:
     height: int
     fingers: list
     bands: list
+    taps: list
+    reach: dict
 
 
 def supplies(circuit):
@@ -134,11 +139,15 @@ def direct_gates(shape):
     return wide and clear
 
 
-def place_row(cells, left, column):
+def place_row(cells, left, column, before=None):
     """Set x of each cell left to right and return the right edge of the last.
 
-    `left` bounds the first cell's metal and `column` is the last stub column already taken."""
+    `left` bounds the first cell's metal, `column` is the last stub column already taken and `before`
+    is a cell already placed to the left of the row."""
     bbox_right = metal_right = -TOP
+    if before is not None:
+        bbox_right = before.x + before.shape.width
+        metal_right = before.x + max(box.x1 for box in before.shape.metal) + r.VIA1_WIDENING
     for cell in cells:
         shape = cell.shape
         first_metal = min(box.x0 for box in shape.metal)
@@ -161,6 +170,8 @@ def place_row(cells, left, column):
 
 def cell_pins(cell, offset):
     """Terminal stubs, with y above the band's bottom."""
+    if cell.butted:
+        return []
     shape = cell.shape
     pins = [Pin(net, cell.x + strip.cx, offset + strip.cy, "y") for net, strip in zip(cell.strips, shape.strips)]
     if cell.direct:
@@ -172,14 +183,15 @@ def cell_pins(cell, offset):
 
 def pair_rows(plus, minus, ground, shapes):
     """Each row is ABBA between two dummies, as one multi-finger cell with shared diffusion where each
-    gate can take its own via, else as one cell a finger."""
+    gate can take its own via, else as one cell a finger. The dummies are butted against the ring and tied to it."""
     single, *array = pair_variants(plus)
     units, _ = centroid.units(plus.count, plus.w)
     sides = {"A": plus, "B": minus}
     rows = []
     for number, letters in enumerate(centroid.pattern(units)):
         inner = letters[1:-1]
-        row = [Cell(f"pair_dummy{number}_left", shapes[single], [ground] * 2, [ground], ["dummy"])]
+        row = [Cell(f"pair_dummy{number}_left", shapes[single], [ground] * 2, [ground], ["dummy"],
+                    butted="left")]
         if array and direct_gates(shapes[array[0]]):
             row.append(Cell(f"pair_row{number}", shapes[array[0]], shared_strips(inner, sides, number),
                             [sides[letter].gate for letter in inner], [sides[letter].name for letter in inner]))
@@ -188,7 +200,8 @@ def pair_rows(plus, minus, ground, shapes):
                 side = sides[letter]
                 row.append(Cell(f"pair_row{number}_{index}", shapes[single], [side.source, side.drain],
                                 [side.gate], [side.name]))
-        row.append(Cell(f"pair_dummy{number}_right", shapes[single], [ground] * 2, [ground], ["dummy"]))
+        row.append(Cell(f"pair_dummy{number}_right", shapes[single], [ground] * 2, [ground], ["dummy"],
+                        butted="right"))
         rows.append(row)
     return rows
 
@@ -207,6 +220,117 @@ def shared_strips(letters, sides, number):
             raise LayoutError(f"row {number} of the pair cannot share a drain between fingers {index - 1} and {index}")
         strips.append(touching.pop())
     return strips
+
+
+def butt_filler(shape, left):
+    """Width of n-diffusion between a dummy and the ring's tap that keeps the butted tap far enough from its gate."""
+    if left:
+        extension = shape.channels[0].x0 - shape.diffusion.x0
+    else:
+        extension = shape.diffusion.x1 - shape.channels[-1].x1
+    return max(0, r.BUTTED_TAP_TO_GATE - extension)
+
+
+def metal_edge(cell):
+    """Right edge of a placed cell's metal1, where a via on a strip widens it a little."""
+    return cell.x + max(box.x1 for box in cell.shape.metal) + r.VIA1_WIDENING
+
+
+def place_pair_row(cells, edge):
+    """Butt the first dummy against the ring's tongue, with the ring's inner edge at x = `edge`, place the pair's
+    fingers and the last dummy to its right and return where the ring's other inner edge must be."""
+    first, *middle, last = cells
+    first.x = edge + r.TONGUE + butt_filler(first.shape, True) - first.shape.diffusion.x0
+    place_row(middle, -TOP, -TOP, first)
+    before = middle[-1]
+    last.x = max(before.x + before.shape.width + r.DIFFUSION_SPACE,
+                 metal_edge(before) + r.METAL1_SPACE - min(box.x0 for box in last.shape.metal))
+    return last.x + last.shape.diffusion.x1 + butt_filler(last.shape, False) + r.TONGUE
+
+
+def tie_to_ring(cell, edge, thick, paint):
+    """Join a butted dummy to the ring whose inner edge is at x = `edge` and return the tap tongue between them.
+
+    n-diffusion fills what the tongue leaves, local interconnect and metal1 join the outer strip to the ring,
+    and a metal1 bar takes the gate pad and the inner strip to the ring as well. The bar keeps off the contacts."""
+    shape = cell.shape
+    left = cell.butted == "left"
+    outer, inner = (shape.strips[0], shape.strips[-1]) if left else (shape.strips[-1], shape.strips[0])
+    local = [box for box in shape.local if box.x0 <= outer.cx <= box.x1 and box.y0 < outer.y1 and outer.y0 < box.y1]
+    if len(local) != 1:
+        raise LayoutError(f"{cell.name}: found {len(local)} local interconnect strips over its outer diffusion")
+    if len(shape.pads) != 1:
+        raise LayoutError(f"{cell.name}: a dummy butted against the ring must have one finger")
+    diffusion = shape.diffusion.moved(cell.x, cell.y)
+    if left:
+        tongue = Box(edge, diffusion.y0, edge + r.TONGUE, diffusion.y1)
+        filler = Box(tongue.x1, diffusion.y0, diffusion.x0, diffusion.y1)
+    else:
+        tongue = Box(edge - r.TONGUE, diffusion.y0, edge, diffusion.y1)
+        filler = Box(diffusion.x1, diffusion.y0, tongue.x0, diffusion.y1)
+    if filler.x0 > filler.x1:
+        raise LayoutError(f"{cell.name} overlaps the guard ring")
+    paint.append(("mvpsubdiff" if thick else "psubdiff", tongue))
+    if filler.x0 < filler.x1:
+        paint.append(("mvndiff" if thick else "ndiff", filler))
+
+    ring = edge - r.RING_LOCAL_INSET if left else edge + r.RING_LOCAL_INSET
+    local, outer, inner, pad = (box.moved(cell.x, cell.y) for box in (local[0], outer, inner, shape.pads[0]))
+    if left:
+        paint += [("locali", Box(ring, local.y0, local.x0, local.y1)),
+                  ("metal1", Box(ring, outer.y0, outer.x0, outer.y1)),
+                  ("metal1", Box(ring, pad.y0, pad.x0, pad.y1)),
+                  ("metal1", Box(pad.x1, pad.y0, inner.x1, pad.y1))]
+    else:
+        paint += [("locali", Box(local.x1, local.y0, ring, local.y1)),
+                  ("metal1", Box(outer.x1, outer.y0, ring, outer.y1)),
+                  ("metal1", Box(pad.x1, pad.y0, ring, pad.y1)),
+                  ("metal1", Box(inner.x0, pad.y0, pad.x0, pad.y1))]
+    paint.append(("metal1", Box(inner.x0, inner.y1, inner.x1, pad.y1)))
+    return tongue
+
+
+def finger_diffusion(shape, index):
+    """A finger's channel with the source and drain on either side of it."""
+    channels, diffusion = shape.channels, shape.diffusion
+    x0 = channels[index - 1].x1 if index else diffusion.x0
+    x1 = channels[index + 1].x0 if index + 1 < len(channels) else diffusion.x1
+    return Box(x0, diffusion.y0, x1, diffusion.y1)
+
+
+def guard_reach(taps, diffusions, limit=r.GUARD_REACH):
+    """Largest distance from the input fingers' diffusion to the guard ring's tap, on each side of the pair.
+
+    A finger counts towards a side when no other finger reaches further that way, and its distance is taken to
+    the nearest tap beyond it that overlaps it across. Fails on no fingers, on a side where a finger sees no tap
+    and on a distance over `limit`."""
+    if not diffusions:
+        raise LayoutError("no input finger to measure against the guard ring")
+    boxes = [(b.x0, b.y0, b.x1, b.y1) for b in diffusions]
+    rings = [(b.x0, b.y0, b.x1, b.y1) for b in taps]
+
+    def across(a, b, axis):
+        return min(a[axis + 2], b[axis + 2]) > max(a[axis], b[axis])
+
+    reach = {}
+    for side, axis, sign in (("left", 0, -1), ("bottom", 1, -1), ("right", 0, 1), ("top", 1, 1)):
+        near, far = (axis + 2, axis) if sign > 0 else (axis, axis + 2)
+        gaps = []
+        for box in boxes:
+            if any(sign * (other[near] - box[near]) > 0 and across(box, other, 1 - axis) for other in boxes):
+                continue
+            beyond = [sign * (tap[far] - box[near]) for tap in rings
+                      if sign * (tap[far] - box[near]) >= 0 and across(box, tap, 1 - axis)]
+            if not beyond:
+                raise LayoutError(f"the input finger at {r.text(box[0])} {r.text(box[1])} has no guard ring "
+                                  f"on its {side}")
+            gaps.append(min(beyond))
+        reach[side] = max(gaps)
+    side = max(reach, key=reach.get)
+    if reach[side] > limit:
+        raise LayoutError(f"an input finger is {r.text(reach[side])} from the {side} side of the guard ring, "
+                          f"more than {r.text(limit)}")
+    return reach
 
 
 def logic_cells(circuit, channel, skip, shapes):
@@ -286,14 +410,18 @@ def draw(circuit, shapes, extra):
     ground, supply = supplies(circuit)
     plus, minus = input_pair(circuit)
 
-    # Input pair inside its ring
+    # Input pair inside its ring, with the end dummies butted against the ring's tap
     bands = []
     ring_column = r.RING // 2
     for number, cells in enumerate(pair_rows(plus, minus, ground, shapes)):
-        right = place_row(cells, r.RING + r.RING_CLEARANCE, ring_column)
+        right = place_pair_row(cells, r.RING)
         bands.append(Band(f"pair{number}", "pair", cells, right=right))
+    inner_right = max(band.right for band in bands)
+    for band in bands:
+        band.cells[-1].x += inner_right - band.right
+        band.right = inner_right
     bands[0].pins.append(Pin(ground, ring_column))
-    ring_right = max(band.right for band in bands) + r.RING_CLEARANCE + r.RING
+    ring_right = inner_right + r.RING
 
     # Logic rows, n and p interleaved so that each block's rows sit close together
     tap_column = r.TAP_METAL_INSET + r.VIA1_METAL + r.VIA1 // 2
@@ -311,10 +439,11 @@ def draw(circuit, shapes, extra):
         bands.append(Band(f"{channel}{index}", channel, cells))
     for band in bands:
         if band.kind != "pair":
+            band.offset = r.TAP_HEIGHT + r.TAP_TO_DEVICE
             band.right = place_row(band.cells, -TOP, tap_column)
             band.pins.append(Pin(ground if band.kind == "n" else supply, tap_column, r.TAP_HEIGHT // 2))
         for cell in band.cells:
-            band.pins.extend(cell_pins(cell, cell_offset(band)))
+            band.pins.extend(cell_pins(cell, band.offset))
 
     # Risers join a net across bands. Ports of the pair alone leave by the bottom edge, the rest by the top
     places = {}
@@ -337,6 +466,14 @@ def draw(circuit, shapes, extra):
     for band in bands:
         pack_tracks(band, risers)
 
+    # The upper row of the pair sits at the top of its band, close to the ring, when its tracks need more height
+    upper = bands[pair_bands - 1]
+    lift = max(0, upper.count * r.TRACK_PITCH - r.METAL3_SPACE - max(cell.shape.height for cell in upper.cells))
+    upper.offset += lift
+    for pin in upper.pins:
+        if pin.y is not None:
+            pin.y += lift
+
     # Heights, bottom up, with the logic clear of the thick oxide
     y = r.RING + r.RING_CLEARANCE
     ring_top = None
@@ -348,8 +485,12 @@ def draw(circuit, shapes, extra):
             y += r.WELL_OVER_TAP + r.WELL_TO_DIFFUSION - r.BAND_GAP
         elif band.kind == "n" and bands[position - 1].kind == "p":
             y += max(0, r.WELL_OVER_DEVICE + r.WELL_TO_TAP - r.BAND_GAP)
+        elif band.kind == "pair" and position and plus.thick:
+            below = bands[position - 1]
+            top = below.y0 + below.offset + max(cell.shape.diffusion.y1 for cell in below.cells)
+            y = max(y, top + r.PAIR_ROW_GAP - band.offset - min(cell.shape.diffusion.y0 for cell in band.cells))
         band.y0 = y
-        cell_top = max(y + cell_offset(band) + cell.shape.height for cell in band.cells)
+        cell_top = max(y + band.offset + cell.shape.height for cell in band.cells)
         band.top = max(cell_top, y + band.count * r.TRACK_PITCH - r.METAL3_SPACE)
         y = band.top + r.BAND_GAP
     height = y - r.BAND_GAP
@@ -357,14 +498,15 @@ def draw(circuit, shapes, extra):
     # Cells and the bars over short gates' pads
     paint, labels, placed, fingers = [], [], [], []
     for band in bands:
-        base = band.y0 + cell_offset(band)
+        base = band.y0 + band.offset
         for cell in band.cells:
             cell.y = base
             placed.append(cell)
             pads = cell.shape.pads
-            for owner, pad in zip(cell.owners, pads):
-                fingers.append(Finger(owner, cell.x + pad.cx, base + cell.shape.height // 2, cell.shape.variant.w))
-            if not cell.direct:
+            for index, (owner, pad) in enumerate(zip(cell.owners, pads)):
+                fingers.append(Finger(owner, cell.x + pad.cx, base + cell.shape.height // 2, cell.shape.variant.w,
+                                      finger_diffusion(cell.shape, index).moved(cell.x, base)))
+            if not cell.direct and not cell.butted:
                 paint.append(("metal1", Box(cell.via - r.VIA1 // 2 - r.VIA1_METAL, base + pads[0].y0,
                                             cell.x + pads[-1].x1, base + pads[0].y1)))
         route_band(band, paint)
@@ -381,7 +523,11 @@ def draw(circuit, shapes, extra):
             labels.append((net, Box(column - r.RISER // 2, end, column + r.RISER // 2, end + r.RISER)))
 
     # Guard ring, taps and the n-well
-    guard_ring(Box(0, 0, ring_right, ring_top), paint, plus.thick)
+    taps = guard_ring(Box(0, 0, ring_right, ring_top), paint, plus.thick)
+    for band in bands[:pair_bands]:
+        taps.append(tie_to_ring(band.cells[0], r.RING, plus.thick, paint))
+        taps.append(tie_to_ring(band.cells[-1], inner_right, plus.thick, paint))
+    reach = guard_reach(taps, [finger.diffusion for finger in fingers if finger.owner in (plus.name, minus.name)])
     for band in bands:
         if band.kind != "pair":
             tap(band, band.right + r.RING, paint)
@@ -396,16 +542,11 @@ def draw(circuit, shapes, extra):
                                    band.top + (0 if above else r.WELL_OVER_DEVICE))))
     width = max([right_edge] + [box.x1 for _, box in paint])
     labels.sort(key=lambda item: circuit.ports.index(item[0]))
-    return Layout(circuit.name, circuit.ports, placed, paint, labels, width, height, fingers, bands)
+    return Layout(circuit.name, circuit.ports, placed, paint, labels, width, height, fingers, bands, taps, reach)
 
 
 def square(x, y, size):
     return Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-
-def cell_offset(band):
-    """Bottom of the band's transistors above the band's bottom, clear of its tap."""
-    return 0 if band.kind == "pair" else r.TAP_HEIGHT + r.TAP_TO_DEVICE
 
 
 def assign_risers(spans, bands, right_edge):
@@ -496,9 +637,10 @@ def ring_sides(outer, width, inset=0):
 
 
 def guard_ring(outer, paint, thick):
-    """Closed ring of substrate tap with contacts, local interconnect and metal1 all round."""
+    """Closed ring of substrate tap with contacts, local interconnect and metal1 all round. Returns its tap."""
     diffusion, contact = ("mvpsubdiff", "mvpsubdiffcont") if thick else ("psubdiff", "psubdiffcont")
-    paint += [(diffusion, box) for box in ring_sides(outer, r.RING)]
+    taps = ring_sides(outer, r.RING)
+    paint += [(diffusion, box) for box in taps]
     for layer in ("locali", "metal1"):
         paint += [(layer, box) for box in ring_sides(outer, r.RING, r.RING_LOCAL_INSET)]
     # Contacts run along the middle of each side and stop short of the corners
@@ -510,6 +652,7 @@ def guard_ring(outer, paint, thick):
               Box(inner.x1 + middle, inner.y0 + end, outer.x1 - middle, inner.y1 - end)]
     paint += [(contact, box) for box in strips]
     paint += [("viali", box) for box in strips]
+    return taps
 
 
 def tap(band, right, paint):

@@ -2,8 +2,8 @@
 from .rules import text
 
 # Contacts go down last, so that no later paint of a plain layer replaces them
-ORDER = ["nwell", "psubdiff", "nsubdiff", "mvpsubdiff", "locali", "metal1", "metal2", "metal3", "metal4",
-         "psubdiffcont", "nsubdiffcont", "mvpsubdiffcont", "viali", "via1", "via2", "via3"]
+ORDER = ["nwell", "psubdiff", "nsubdiff", "mvpsubdiff", "ndiff", "mvndiff", "locali", "metal1", "metal2", "metal3",
+         "metal4", "psubdiffcont", "nsubdiffcont", "mvpsubdiffcont", "viali", "via1", "via2", "via3"]
 
 
 def box(b):
@@ -23,6 +23,10 @@ def script(layout, gds):
     for cell in layout.cells:
         origin = f"box {text(cell.x)} {text(cell.y)} {text(cell.x)} {text(cell.y)}"
         lines += [origin, cell.shape.variant.gencell().format(name=cell.name)]
+    # Dummies butted against the ring go flat, so that Magic derives the junction's implants in one cell
+    flat = [cell.name for cell in layout.cells if cell.butted]
+    if flat:
+        lines += ["", "# Dummies"] + [f"flatten -doinplace {name}" for name in flat]
     unknown = {layer for layer, _ in layout.paint} - set(ORDER)
     if unknown:
         raise ValueError(f"no paint order for {sorted(unknown)}")
@@ -49,3 +53,22 @@ def script(layout, gds):
         "",
     ]
     return "\n".join(lines)
+
+
+def abstract(name, gds, lef):
+    """Read the GDS back and write its LEF, with every wire that is not a pin under an obstruction."""
+    here = "[file dirname [file normalize [info script]]]"
+    return "\n".join([
+        f"# {name} abstract, from its GDS",
+        "if {[catch {",
+        "drc off",
+        f"gds read [file join {here} {{{gds}}}]",
+        f"load {name}",
+        f"lef write [file join {here} {{{lef}}}] -hide",
+        "} message]} {",
+        f"puts stderr \"{name}: $message\"",
+        "exit 1",
+        "}",
+        "quit -noprompt",
+        "",
+    ])

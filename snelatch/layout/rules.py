@@ -59,6 +59,22 @@ RING_CONTACT_END = um(0.05)
 RING_CLEARANCE = um(0.40)
 DIFFUSION_SPACE = um(0.30)
 
+# Farthest an input finger may be from the ring's tap
+GUARD_REACH = um(2.0)
+
+# Dummies butted against the ring: the tap keeps 0.30 um from the gate (poly.6) and reaches 0.70 um from the
+# junction (diff/tap.16), and the ring steps back 0.125 um where the junction ends (psd.5a and psd.5b)
+BUTTED_TAP_TO_GATE = um(0.30)
+BUTTED_TAP_LENGTH = um(0.70)
+BUTTED_TAP_STEP = um(0.125)
+TONGUE = max(BUTTED_TAP_LENGTH - RING, BUTTED_TAP_STEP)
+
+# Magic keeps the tip implant 0.185 um from any tap and bridges gaps under 0.70 um (hvntm.2). Rows of a
+# thick-oxide pair stay apart by more, because a bridge between them beside the ring is narrower than hvntm.1
+HVNTM_ENCLOSURE = um(0.185)
+HVNTM_SPACE = um(0.70)
+PAIR_ROW_GAP = 2 * HVNTM_ENCLOSURE + HVNTM_SPACE + um(0.01)
+
 BAND_GAP = um(0.32)
 ROW_STEP = um(0.5)
 ROW_STEPS = 5
