@@ -1,0 +1,88 @@
+Design review of the comparator plan
+====================================
+
+The design
+----------
+
+``sar_comparator`` is a StrongARM latch with a native input pair, its own clock buffer, two claims, an SR output stage and a valid flag, sized today by a hand-picked first cut. The plan around it has the device tables, an equation sizer, the ``decision``, ``noise`` and ``offset`` benches, the layout and sign-off. This page keeps our own account of what the reviews of that plan found, what the design does about each finding, and which test or run covers it. So far the schematic netlist with its tests and the study of the valid flag are the only parts of that coverage that exist. For everything else the table names the later step that will cover it, and the matching rows stay on ``signoff/pending`` until then.
+
+Faults of the design review
+---------------------------
+
+The first review found nine faults. The number of each row is the section of "Design review of the architecture" that describes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 14 24 20
+
+   * - fault
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - 1, valid races the SR outputs
+     - A 1 mV decision after a full-scale decision of the other sign. The SR stage moves its two outputs one gate delay apart, so both sit on one side of half supply for tens of picoseconds at tt and about 100 ps at ss -40 C and 1.14 V, while a valid taken from the latch alone is already high.
+     - ``valid_flag`` fails at every corner and supply.
+     - Valid is (claim P and ``outp`` and not ``outn``) or (claim N and ``outn`` and not ``outp``), with the claims from this phase's latch nodes and the outputs sensed at the loaded pins. It is built in ``sar_comparator_valid`` of the schematic netlist.
+     - Not built yet. The ``decision`` bench will hold ``valid_overlap_ps`` at every corner and supply, including the flip after an opposite decision, and the planted fault ``valid_from_claims`` must then fail ``valid_flag``. Both belong to the decision bench issue.
+   * - 2, tau and the trip point cannot resolve in 781 ps
+     - At the sizer's target of 480 ps at 1 mV and a tau of 64 ps, the 10 uV step only just finishes inside the phase and the 1 uV step after the clock has fallen. The bisection cannot place the trip point closer than about 6 uV, and one failed measure voids the run with its delay, energy and valid figures at ss_m40 and sf_m40.
+     - The decision rows are void at the cold slow corners.
+     - The bisection and the tau steps run with a 10 ns evaluate phase and the bisection resolves to 0.1 uV. An unresolved step is a failure. Delay, energy, valid and kickback keep the 640 MHz clock.
+     - Not built yet. The ``decision`` bench must print tau from four resolved steps at ss_m40 and 1.14 V, and a unit test must check the slope fit on synthetic delays with a known tau and on a garbled input. Both belong to the decision bench issue.
+   * - 3, the energy model misses the native pair's charge
+     - The gate charge of a native input device differs by about 26 fC between reset and the end of evaluation, and the supply replaces it every cycle, about 62 fJ for the pair at 1.2 V. A model of node capacitance times VDD squared misses most of it.
+     - ``energy`` fails, or the sizer finds no feasible size.
+     - The tables store terminal charges at the reset and end-of-evaluation biases, and the energy model charges VDD times their change. Energy joins the acceptance comparison with a 10 percent margin.
+     - Not built yet. The device tables issue adds the charges, and the sizer and acceptance work adds ``make acceptance`` at tt and both extreme corners and a unit test of the charge model against the review's operating point.
+   * - 4, the noise bench cannot reach the devices
+     - Sign-off swaps the deck's cell for the flat extracted netlist, with renamed devices and split nets, so a plain deck cannot place a source at a device. Separately, ngspice 45's ``trnoise`` draws a new sequence on every run whatever the seed, while ``trrandom`` repeats under ``.option seed``.
+     - The noise row cannot be measured, and a ``trnoise`` gate would be a random draw.
+     - ``noise`` is a sign-off command bench that copies ``$SIGNOFF_NETLIST``, adds a drain noise current across each device with its density from ``.noise`` at that device's conducting bias, and runs seeded Gaussian ``trrandom`` sources. The ``trnoise`` sources are held to ``.noise`` and to the ``trrandom`` result.
+     - Not built yet. The noise work adds ``make noise-check``, five seeds at tt with their spread recorded, and a unit test of the source insertion on a small netlist.
+   * - 5, the CI budget was undercounted
+     - The faults ran their rows at every corner after a rebuild and re-extraction, and the noise bench at 400 cycles cost about 110 s a run. The total came to 70 to 78 minutes on 2 cores.
+     - CI runs past 60 minutes on 2 cores.
+     - Per-run budgets for ``decision``, ``noise`` and ``offset``, one ngspice run for all table sweeps of a corner, the tail fault on the cold slow corners alone through ``delay_1mv_cold``, and a rebuild of this cell only for a sizes-file fault.
+     - Partly. ``delay_1mv_cold`` is in the locked specification and ``.ci/run`` prints its wall time. Each bench's issue must measure one run on the extracted netlist and record its time, starting with the decision bench issue.
+   * - 6, the clock buffer is missing from the delay model
+     - At ss and sf -40 C and 1.14 V a ``pfet_01v8`` last stage of 2 to 6 um takes 110 to 330 ps to drive the tail and reset gates, so a point predicted at 480 ps lands at 590 to 810 ps.
+     - ``delay_1mv`` fails at the cold slow corners, and so does acceptance.
+     - The clock buffer is part of the delay model and of the search, and its last stage may use lvt devices, as the first cut's ``pfet_01v8_lvt`` does.
+     - Not built yet. ``make acceptance`` at ss -40 C and 1.14 V, from the sizer and acceptance work, and ``delay_1mv_cold`` in the ``decision`` bench.
+   * - 7, integration uses the wrong node
+     - The integration gain builds on P and Q, the pair's drains, and X and Y must then fall by a PMOS threshold with the capacitance of both. With 32 uA a side at ss -40 C, regeneration starts near 590 ps instead of 150 ps.
+     - ``delay_1mv`` fails at ss -40 C, and so does acceptance.
+     - The model has two integration phases, first C_P down to the latch NMOS threshold, then C_P + C_X down to the PMOS threshold. The double-tail model is treated the same way.
+     - Not built yet. The sizer work adds a unit test of the two-phase time against a hand calculation, and ``make acceptance`` at ss -40 C and 1.14 V checks it.
+   * - 8, the offset budget leaves no room for the latch
+     - With the pair at 21.6 um2 and the native device's A_VT, the pair alone leaves about 1.1 mV rss under the sigma limit for everything else, and a single latch device referred through a gain of 5 adds 3.1 mV.
+     - Both offset rows fail.
+     - Offset is an rss of the pair's threshold and beta terms and the latch NMOS and PMOS terms, each through its gain, with the upper A_VT of the tables and the 40-sample spread as margin. The pair grows to about 27 um2 a device, as in the first cut (W 30 um, L 0.9 um).
+     - Not built yet. ``make acceptance`` for offset and ``make mc``, from the offset and acceptance work.
+   * - 9, the tables miss the sub-ADC devices and biases
+     - ``subadc_pair`` uses the 5 V devices at 2.5 V and puts its native pair's source near 1.0 V, and the main pair integrates with its source at 0.45 to 0.55 V, all outside tables that stop at 1.25 V and a VSB of 0.3 V.
+     - The sub-ADC pair cannot be sized.
+     - Tables for ``nfet_g5v0d10v5`` and ``pfet_g5v0d10v5``, ``nfet_03v3_nvt`` swept to 2.5 V with VSB to 1.2 V, and the thin devices to a VSB of 0.6 V. A lookup outside a table is an error.
+     - Not built yet. The device tables issue adds a unit test that asks for a point just outside a table and must fail.
+
+Valid flag cases from a second review
+-------------------------------------
+
+A second review of the plan looked again at the valid flag and found two cases that the fix for fault 1 did not cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - case
+     - found
+     - status
+   * - 1, valid on the previous decision while the latch is metastable
+     - The last decision was P, so ``outp`` is high and ``outn`` low. The next input is a few microvolts, so ``x`` and ``y`` fall together to the metastable level. With plain inverters as claims, both claims rise once that level is below their threshold, so claim P and ``outp`` and not ``outn`` are all true and ``valid`` goes high until the SR stage moves. If the metastable level lies between the two claim thresholds, only claim P rises and ``valid`` stays high for as long as the latch is undecided. The design now forms each claim through a mutual-exclusion filter. Claim P's inverter on ``x`` takes its PMOS source from ``y``, and claim N's the other way round, so a claim rises only once one latch node is a PMOS threshold below the other.
+     - Fixed in the circuit (``sar_comparator_claims``, whose wiring ``tests/test_netlist.py`` checks) and shown on the schematic by ``studies/valid_metastable``. With the filtered claims, both claims stayed within 2 mV of ground while the latch was undecided for about 2 ns, and ``valid`` spent 0 ps above half supply over that time. With plain inverters in their place, the claims reached 1.1 V and ``valid`` peaked at 1.2 V and spent 278 to 346 ps above half supply while undecided. The row that guards the case comes with the ``decision`` bench.
+   * - 2, the valid row passes a flag that shows the previous decision as the new one
+     - ``valid_overlap_ps`` only counts time with both outputs on the same side of half supply. A ``valid`` that rises before the outputs swap, while they still show the previous decision, is not counted. In the study's plain-inverter run that ends in N, 60 ps of the 476 ps with ``valid`` high against the final decision had the outputs still showing P, and that row would miss them.
+     - Not built yet. The ``decision`` bench must add a project row with a limit of 0 ps for time with ``valid`` high while the outputs differ from the phase's final decision, run at 1 mV and at microvolt inputs after either previous decision.
+
+The study's figures come from a 3 ns evaluate phase after a 2 ns reset, at tt, 27 C and 1.20 V, and its README gives the command and the sizes it used. The same study shows that the first cut does not finish its reset within a 781 ps phase at that corner, so ``valid`` stays high through the reset phase and the latch starts the next phase leaning towards the previous decision. That is a matter for the sizing of the reset devices and the clock buffer.
