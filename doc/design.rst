@@ -67,4 +67,4 @@ Fingers and sizes
 
 The sizes file gives each device role a model, a total width, a length and a finger count. The netlist writes every device as one finger of width W/nf with a multiplier of nf, in both ``m`` and ``mult``. We avoid ``nf`` above 1 because the kit's ngspice models can then give far too little drive (``studies/fingers``), and ``mult`` must follow ``m`` because the kit scales its mismatch draw by it. The layout may group the fingers as it likes, because LVS merges parallel devices.
 
-Until the sizer exists, ``sizes/sar_comparator.json`` holds a hand-picked first cut, and ``make`` copies it to ``build/sizes/``, where the sizer will write its own.
+Until the sizer exists, ``sizes/sar_comparator.json`` holds a hand-picked first cut, and ``make`` copies it to ``build/sizes/``, where the sizer will write its own. On the schematic the first cut decides and resets correctly at every corner with a 6 ns clock period, but at 640 MHz it neither resolves a 1 mV input nor finishes its reset within a 781 ps phase (``studies/first_cut``). The stages after the latch alone take 719 ps at ss -40 C and 1.14 V, so the delay and energy rows wait for a faster topology from the sizer.

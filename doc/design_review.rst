@@ -34,7 +34,7 @@ The first review found nine faults. The number of each row is the section of "De
      - The gate charge of a native input device differs by about 26 fC between reset and the end of evaluation, and the supply replaces it every cycle, about 62 fJ for the pair at 1.2 V. A model of node capacitance times VDD squared misses most of it.
      - ``energy`` fails, or the sizer finds no feasible size.
      - The tables store terminal charges at the reset and end-of-evaluation biases, and the energy model charges VDD times their change. Energy joins the acceptance comparison with a 10 percent margin.
-     - Not built yet. The device tables issue adds the charges, and the sizer and acceptance work adds ``make acceptance`` at tt and both extreme corners and a unit test of the charge model against the review's operating point.
+     - Not built yet. The device tables issue adds the charges, and the sizer and acceptance work adds ``make acceptance`` at tt and both extreme corners and a unit test of the charge model against the review's operating point. The first-cut study (``studies/first_cut``) already shows the row far out of reach for the first cut, at 488 to 1011 fJ a cycle over the corners with a 6 ns period.
    * - 4, the noise bench cannot reach the devices
      - Sign-off swaps the deck's cell for the flat extracted netlist, with renamed devices and split nets, so a plain deck cannot place a source at a device. Separately, ngspice 45's ``trnoise`` draws a new sequence on every run whatever the seed, while ``trrandom`` repeats under ``.option seed``.
      - The noise row cannot be measured, and a ``trnoise`` gate would be a random draw.
