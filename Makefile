@@ -41,7 +41,7 @@ layout: build/gds/$(CELL).gds lef
 lef: build/lef/$(CELL).lef
 
 # Magic can exit 0 without writing anything, so the recipe looks for the GDS
-build/gds/$(CELL).gds: build/netlist/$(CELL).spice $(wildcard snelatch/layout/*.py)
+build/gds/$(CELL).gds: build/netlist/$(CELL).spice $(wildcard snelatch/layout/*.py snelatch/spice/*.py)
 	$(PYTHON) -m snelatch.layout $< build/layout --gds $@
 	rm -f $@
 	$(MAGIC) build/layout/$(CELL).tcl < /dev/null > build/layout/magic.log 2>&1 \
