@@ -27,8 +27,8 @@ build/sizes/$(CELL).json: sizes/$(CELL).json
 
 netlist: build/netlist/$(CELL).spice
 
-build/netlist/$(CELL).spice: build/sizes/$(CELL).json $(wildcard snelatch/*.py snelatch/generators/*.py) | venv
-	$(VENV_PYTHON) -m snelatch.netlist $< $@
+build/netlist/$(CELL).spice build/netlist/$(CELL).phases.spice &: build/sizes/$(CELL).json $(wildcard snelatch/*.py snelatch/generators/*.py) | venv
+	$(VENV_PYTHON) -m snelatch.netlist $< build/netlist/$(CELL).spice --phases build/netlist/$(CELL).phases.spice
 
 # layout begin
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

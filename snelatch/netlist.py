@@ -28,14 +28,23 @@ def main(argv=None):
     parser.add_argument("sizes")
     parser.add_argument("output")
     parser.add_argument("--plain", action="store_true", help="use the plain templates even where Hdl21 is installed")
+    parser.add_argument("--phases", help="also write the clock phase parameters that the benches include")
     args = parser.parse_args(argv)
     try:
         text = write(sizes_file.load(args.sizes), args.plain)
+        phase = sizes_file.evaluate_phase(args.sizes)
     except sizes_file.SizesError as error:
         sys.exit(f"snelatch netlist: {error}")
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
+    if args.phases:
+        Path(args.phases).write_text(phases(phase))
+
+
+def phases(phase):
+    return ("* sar_comparator clock phases, written by snelatch.netlist from the sizes file\n"
+            f".param evaluate_high={int(phase == 'high')}\n")
 
 
 if __name__ == "__main__":

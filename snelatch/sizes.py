@@ -45,12 +45,25 @@ def check_size(role, size):
         raise SizesError(f"{role}: finger width {size.finger_width:.3f} um is below the smallest bin")
 
 
-def load(path):
+def read(path):
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise SizesError(f"{path}: {error}") from error
+
+
+def evaluate_phase(path):
+    """The clock level at which the block evaluates, "high" or "low"."""
+    phase = read(path).get("evaluate")
+    if phase not in ("high", "low"):
+        raise SizesError(f"{path}: evaluate must be high or low, not {phase!r}")
+    return phase
+
+
+def load(path):
+    path = Path(path)
+    data = read(path)
     if data.get("topology") != "strongarm":
         raise SizesError(f"{path}: topology {data.get('topology')!r} has no generator yet")
     sizes = {}
