@@ -212,3 +212,19 @@ def test_stage_table_shows_the_slowest_decision_in_both_orders(delays):
     result = runner.measure(synthetic(sequence, delays), VDD, sequence)
     row = runner.stage_table([(("tt_27", VDD), result)]).splitlines()[3].split()
     assert row[3 + runner.STAGES.index("valid")] == "470"
+
+
+@pytest.mark.parametrize("shortened", [0, 1])
+def test_shortest_clock_phases_at_the_pin(shortened):
+    waves = synthetic(SEQUENCE, [450.0, 450.0])
+    time_ps = waves["time"] * 1e12
+    rises = [(index + 0.5) * PERIOD_PS for index in range(len(SEQUENCE) + 1)]
+    clock = [(0.0, 0.0)]
+    for index, rise in enumerate(rises):
+        fall = rise + PERIOD_PS / 2 - (100.0 if index == shortened else 0.0)
+        edge(clock, rise, 0.0, VDD)
+        edge(clock, fall, VDD, 0.0)
+    waves["clk"] = ramp(clock, time_ps)
+    summary = runner.measure(waves, VDD, SEQUENCE)["summary"]
+    assert summary["clock_high_ps"] == pytest.approx(PERIOD_PS / 2 - 100.0, abs=0.01)
+    assert summary["clock_low_ps"] == pytest.approx(PERIOD_PS / 2, abs=0.01)

@@ -266,6 +266,10 @@ def measure(waves, vdd, sequence=SEQUENCE):
             raise MeasurementError(f"cycle {index}: {len(fall)} falling clock edges")
         cycles.append(measure_cycle(waves, vdd, decision, rise, fall[0], next_rise))
 
+    # The bench's own inverters drive clk, so the phases at the pin are not the source's
+    highs = [fall - rise for rise in rises for fall in falls[falls > rise][:1]]
+    lows = [rise - fall for fall in falls for rise in rises[rises > fall][:1]]
+
     small = [cycle for cycle in cycles if abs(cycle["decision_mv"]) < 10]
     positive = [cycle["delay_ps"] for cycle in small if cycle["decision_mv"] > 0]
     negative = [cycle["delay_ps"] for cycle in small if cycle["decision_mv"] < 0]
@@ -284,6 +288,8 @@ def measure(waves, vdd, sequence=SEQUENCE):
         "residue_pq_mv": worst(cycle["residue_pq_mv"] for cycle in cycles),
         "supply_gap_mv": worst(cycle["supply_gap_mv"] for cycle in cycles),
         "valid_overlap_ps": overlap * 1e12,
+        "clock_high_ps": min(highs) * 1e12,
+        "clock_low_ps": min(lows) * 1e12,
     }
     over_limits = []
     for name, limit, unit in (("delay_positive_ps", DELAY_LIMIT_PS, "ps"), ("delay_negative_ps", DELAY_LIMIT_PS, "ps"),
@@ -370,7 +376,7 @@ def layout(header, rows):
 
 def table(results):
     header = ("Corner", "Supply (V)", "Delay + (ps)", "Delay - (ps)", "Energy (fJ)", "Reset (ps)",
-              "Residue (mV)", "Works", "Over limit")
+              "Residue (mV)", "clk high (ps)", "clk low (ps)", "Works", "Over limit")
     rows = []
     for (name, vdd), figures in results:
         summary = figures["summary"] or {}
@@ -378,6 +384,7 @@ def table(results):
         rows.append((name, f"{vdd:.2f}", cell(summary.get("delay_positive_ps")),
                      cell(summary.get("delay_negative_ps")), cell(summary.get("energy_fj"), 1),
                      cell(summary.get("reset_ps")), cell(summary.get("residue_xy_mv"), 3),
+                     cell(summary.get("clock_high_ps")), cell(summary.get("clock_low_ps")),
                      "no" if figures["failures"] else "yes", ", ".join(sorted(set(over))) or "none"))
     return layout(header, rows)
 

@@ -1,0 +1,78 @@
+Decision bench
+==============
+
+The bench
+---------
+
+``benches/decision.sp`` measures how ``sar_comparator`` decides. It is a plain ngspice deck that signoff runs on the extracted netlist at every corner and supply of the specification, and its post script ``benches/decision.py`` turns the files that the deck writes into figures. The deck instantiates the block by name, feeds it from ``{vdd}``, and loads each output with 10 fF.
+
+The clock is an ideal source with 20 ps edges and exact 781.25 ps phases between its 50 percent crossings, driven into ``clk`` through 500 ohm for the SAR's clock driver. Every delay is taken from the source's 50 percent crossing, so the block's own clock buffer and its pin capacitance are part of the delay. The level at which the block evaluates comes from the ``evaluate`` entry of the sizes file, which ``snelatch.netlist`` writes to ``build/netlist/sar_comparator.phases.spice`` as ``evaluate_high``, and the deck builds its clock from it. The post script finds the evaluate edges from the source's resting level, so it serves either phase too.
+
+The inputs are ideal sources about a 0.6 V common mode, except in the kickback run. A pattern source steps the differential input in the middle of each reset phase, and a DC source in series with it carries the search's own input. Full scale is one supply, differential.
+
+Runs
+----
+
+One ngspice process makes all the runs of a point, so the models are loaded once. Each run starts from the operating point with the clock at rest, with the SR stage set to the negative decision by ``.ic``, because from its balanced point it resolves at a moment that depends on rounding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - run
+     - clock and input
+     - what it gives
+   * - search
+     - one 10 ns evaluate phase. The ends start at +-2 mV and widen eightfold until they decide apart, then bisection halves the bracket to 0.1 uV. Each run stops once ``x`` and ``y`` are half a supply apart.
+     - ``trip_mv``, the middle of the final bracket
+   * - tau steps
+     - one 10 ns evaluate phase at the trip point plus and minus 1 mV, 100 uV, 10 uV and 1 uV. Each run stops once ``valid`` and the output difference have passed 90 percent of the supply.
+     - ``tau_ps``, the negative slope of delay against the logarithm of the step, worse side
+   * - history
+     - a full-scale phase at 640 MHz, its 781 ps reset, then a 1 mV phase of the opposite sign stretched to 10 ns. One run for each sign.
+     - ``delay_ps``, worse sign, and ``residue_mv``, the distance between ``x`` and ``y`` at the source's evaluate edge of the 1 mV phase
+   * - sequence
+     - eight cycles at 640 MHz: -FS, +1 mV, +FS, -1 mV, -FS, +1 uV, +FS, +1 uV, and the edge that ends the last
+     - ``energy_fj``, and the valid figures with the history and tau runs
+   * - kickback
+     - four cycles at 640 MHz of +1, -1, +1 and -1 mV, with 500 ohm in series with each input
+     - ``kickback_mv``
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 56 20
+
+   * - figure
+     - definition
+     - row
+   * - ``delay_ps``
+     - source edge to the later of the decided output's last rise through half supply and ``valid``'s last rise, in the stretched 1 mV phase, worse sign
+     - ``delay_1mv``, ``delay_1mv_cold``, ``delay_1v05``
+   * - ``tau_ps``
+     - least-squares slope of that delay against ln(step) over the four steps of one side, worse side
+     - ``tau``
+   * - ``energy_fj``
+     - over one period from the source's evaluate edge of a 640 MHz 1 mV cycle: VDD times the supply's charge plus the integral of the clock source's voltage times its current, worse of the two cycles
+     - ``energy``
+   * - ``valid_overlap_ps``
+     - time with ``valid`` above half supply while ``outp`` and ``outn`` are on the same side of it, summed over the tau, history and sequence runs
+     - ``valid_flag``
+   * - ``valid_stale_ps``
+     - time with ``valid`` above half supply while the outputs differ from the decision they hold at the end of that evaluate phase, summed over the same runs
+     - ``valid_flag_stale`` (own)
+   * - ``valid_metastable_ps``
+     - time with ``valid`` above half supply in the two 1 uV cycles of the sequence while ``x`` and ``y`` are less than half a supply apart
+     - ``valid_flag_metastable`` (own)
+   * - ``kickback_mv``
+     - largest difference between either input pin and its source, leaving out the 300 ps after each input step, when the pin settles through the resistor
+     - ``kickback`` (stretch)
+   * - ``trip_mv``, ``residue_mv``, ``clock_energy_fj``, ``wrong_decisions``, and each side's delay, tau and energy
+     - recorded and not judged. ``wrong_decisions`` counts the 640 MHz decisions of the sequence whose outputs are wrong at the next evaluate edge.
+     -
+
+The valid times are measured on the waveforms as straight lines between the simulator's points, refined at every crossing of half supply, so a violation of a fraction of a picosecond still counts.
+
+A step that does not resolve, a wrong decision, or a full-scale decision that is not made within its phase before a history phase makes the figure that rests on it ``nan``, and the post script prints a ``note:`` line with the reason. Signoff then reports the row as failed with no value. A missing or garbled file, a missing column or a search with no trip line stops the post script with an error, so the point cannot pass. The post script has its own tests on made-up waveforms in ``tests/test_decision.py``.
