@@ -1,0 +1,117 @@
+Operating points of sar_comparator for the second computation of tau and energy
+
+* check.py writes models.spice and comparator.spice into the run folder
+.include models.spice
+.include comparator.spice
+.temp 27
+.option seed=1
+
+vsupply vdd 0 1.2
+vground vss 0 0
+vclock clk 0 1.2
+vinp inp 0 0.6
+vinn inn 0 0.6
+xdut clk inp inn outp outn valid vdd vss sar_comparator
+
+* holds for the decided and reset points
+* Each hold is a resistor from a node below the instance to its level, open at 1e15 ohm until a point
+* closes it. In reset the common source is held where the bench's reset phases leave it, because in a
+* plain operating point it would float up to about 0.9 V and empty more of the pair's channel.
+rholdx xdut.x 0 1e15
+rholdy xdut.y vdd 1e15
+rholdcommon xdut.xlatch.common held 1e15
+vheld held 0 0.5
+
+* differential injection into x and y, used at the metastable point only
+iinjectx 0 xdut.x dc 0 ac 0
+iinjecty xdut.y 0 dc 0 ac 0
+
+* The SR stage holds a decision, as it does between cycles, instead of settling at its balanced point
+.nodeset v(outp)=0 v(outn)=1.2
+
+.control
+set num_threads=1
+
+* every transistor of the netlist, which check.py holds to the netlist's own list
+set devices = ( xclock.xfirst_n.msky130_fd_pr__nfet_01v8_lvt xclock.xfirst_p.msky130_fd_pr__pfet_01v8_lvt
++ xclock.xlast_n.msky130_fd_pr__nfet_01v8_lvt xclock.xlast_p.msky130_fd_pr__pfet_01v8_lvt
++ xlatch.xtail.msky130_fd_pr__nfet_01v8_lvt
++ xlatch.xinput_p.msky130_fd_pr__nfet_03v3_nvt xlatch.xinput_n.msky130_fd_pr__nfet_03v3_nvt
++ xlatch.xcross_np.msky130_fd_pr__nfet_01v8_lvt xlatch.xcross_nn.msky130_fd_pr__nfet_01v8_lvt
++ xlatch.xcross_pp.msky130_fd_pr__pfet_01v8_lvt xlatch.xcross_pn.msky130_fd_pr__pfet_01v8_lvt
++ xlatch.xreset_p.msky130_fd_pr__pfet_01v8_lvt xlatch.xreset_q.msky130_fd_pr__pfet_01v8_lvt
++ xlatch.xreset_x.msky130_fd_pr__pfet_01v8_lvt xlatch.xreset_y.msky130_fd_pr__pfet_01v8_lvt
++ xclaims.xclaimp_n.msky130_fd_pr__nfet_01v8_lvt xclaims.xclaimp_p.msky130_fd_pr__pfet_01v8_lvt
++ xclaims.xclaimn_n.msky130_fd_pr__nfet_01v8_lvt xclaims.xclaimn_p.msky130_fd_pr__pfet_01v8_lvt
++ xsr.xoutn_claim_n.msky130_fd_pr__nfet_01v8_lvt xsr.xoutn_keep_n.msky130_fd_pr__nfet_01v8
++ xsr.xoutn_keep_p.msky130_fd_pr__pfet_01v8_lvt
++ xsr.xoutp_claim_n.msky130_fd_pr__nfet_01v8_lvt xsr.xoutp_keep_n.msky130_fd_pr__nfet_01v8
++ xsr.xoutp_keep_p.msky130_fd_pr__pfet_01v8_lvt
++ xflag.xsense_outp_n.msky130_fd_pr__nfet_01v8 xflag.xsense_outp_p.msky130_fd_pr__pfet_01v8_lvt
++ xflag.xsense_outn_n.msky130_fd_pr__nfet_01v8 xflag.xsense_outn_p.msky130_fd_pr__pfet_01v8_lvt
++ xflag.xproductp_own_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductp_other_n.msky130_fd_pr__nfet_01v8_lvt
++ xflag.xproductp_claim_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductp_own_p.msky130_fd_pr__pfet_01v8
++ xflag.xproductp_other_p.msky130_fd_pr__pfet_01v8 xflag.xproductp_claim_p.msky130_fd_pr__pfet_01v8
++ xflag.xproductn_own_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductn_other_n.msky130_fd_pr__nfet_01v8_lvt
++ xflag.xproductn_claim_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductn_own_p.msky130_fd_pr__pfet_01v8
++ xflag.xproductn_other_p.msky130_fd_pr__pfet_01v8 xflag.xproductn_claim_p.msky130_fd_pr__pfet_01v8
++ xflag.xvalid_p_n.msky130_fd_pr__nfet_01v8 xflag.xvalid_n_n.msky130_fd_pr__nfet_01v8
++ xflag.xvalid_p_p.msky130_fd_pr__pfet_01v8_lvt xflag.xvalid_n_p.msky130_fd_pr__pfet_01v8_lvt )
+
+* small-signal quantities, terminal capacitances and gate charge
+set quantities = ( id gm gds gmbs qg cgg cgd cgs cgb cdg cdd cds cdb csg csd css csb cbg cbd cbs cbb
++ cgdo cgso cgbo capbd capbs )
+
+* evaluating with equal inputs, the latch at its metastable point
+op
+echo "point metastable"
+print all
+foreach device $devices
+  foreach quantity $quantities
+    let value = @m.xdut.{$device}[$quantity]
+    echo "device $device $quantity $&value"
+  end
+end
+destroy all
+
+* admittance of one latch node to the differential ground at 1 GHz
+alter iinjectx acmag = 1
+alter iinjecty acmag = 1
+ac lin 1 1g 1g
+let admittance = 2 / (v(xdut.x) - v(xdut.y))
+let capacitance = imag(admittance) / (2 * pi * real(frequency))
+let conductance = real(admittance)
+echo "differential $&capacitance $&conductance"
+destroy all
+
+* end of evaluation, decided with x low
+alter rholdx = 1
+alter rholdy = 1
+op
+echo "point decided"
+print all
+foreach device $devices
+  foreach quantity $quantities
+    let value = @m.xdut.{$device}[$quantity]
+    echo "device $device $quantity $&value"
+  end
+end
+destroy all
+
+* reset, the clock pin low
+alter rholdx = 1e15
+alter rholdy = 1e15
+alter rholdcommon = 1
+alter vclock dc = 0
+op
+echo "point reset"
+print all
+foreach device $devices
+  foreach quantity $quantities
+    let value = @m.xdut.{$device}[$quantity]
+    echo "device $device $quantity $&value"
+  end
+end
+.endc
+
+.end
