@@ -68,3 +68,10 @@ Fingers and sizes
 The sizes file gives each device role a model, a total width, a length and a finger count. The netlist writes every device as one finger of width W/nf with a multiplier of nf, in both ``m`` and ``mult``. We avoid ``nf`` above 1 because the kit's ngspice models can then give far too little drive (``studies/fingers``), and ``mult`` must follow ``m`` because the kit scales its mismatch draw by it. The layout may group the fingers as it likes, because LVS merges parallel devices.
 
 Until the sizer exists, ``sizes/sar_comparator.json`` holds a hand-picked first cut, and ``make`` copies it to ``build/sizes/``, where the sizer will write its own. On the schematic the first cut decides and resets correctly at every corner with a 6 ns clock period, but at 640 MHz it neither resolves a 1 mV input nor finishes its reset within a 781 ps phase (``studies/first_cut``). The stages after the latch alone take 719 ps at ss -40 C and 1.14 V, so the delay and energy rows wait for a faster topology from the sizer.
+
+Layout
+------
+
+The latch and the logic after it are drawn as mirror images about the centre line of the input pair, so that ``p`` and ``q``, ``x`` and ``y``, ``inp`` and ``inn``, the two claims and the two outputs each see the same wiring. Each transistor sits opposite its twin, a net and its image take the same track in every row and mirrored risers, and ``clki`` comes down a single riser on the centre line, so both halves see the same clock coupling and the same clock arrival. The lower row of the input pair is drawn upside down, which lets a half turn map the whole array onto itself with the sides exchanged, and every riser through the array runs its full height. The cross-coupled nodes and the outputs reach both halves, so each runs as one leg a side, and the legs meet in a crossing band between ``vss`` shield tracks. The clock buffer and the valid NAND stack have no twins and sit in plain rows at the top, where every track is widened to its own mirror image so that the output risers cross them alike. We do this because the first layout ran ``q`` beside ``clki`` and a claim, 1.6 fF to each that ``p`` did not see, and put 1.4 fF between ``x`` and ``outn`` against 0.4 fF between ``x`` and ``outp``. In the mirrored layout each pair of nets carries the same total capacitance in the netlist that signoff extracts, 16.8 fF on ``p`` and on ``q`` and 17.6 fF on ``x`` and on ``y``.
+
+The ``decision`` bench still finds a trip point of +1.67 mV at tt 27 C and +1.06 mV at ss -40 C, both at 1.20 V (``signoff sim signoff/sar_comparator.toml decision --corner tt_27,ss_m40 --at vdd=1.2``). A mirrored drawing does not give a mirrored extraction. The extracted netlist lumps the wiring capacitance of ``clki`` into four equal parts of 8.2 fF on four of its resistor nodes, and one of them sits behind the gate resistance of ``reset_y`` with none behind ``reset_x``, so ``y`` is released later than ``x``. With every wire resistor of the extracted netlist set to 1 mohm, the same deck run by hand with ngspice gives -0.25 mV at tt 27 C, 1.20 V. The mirrored layout takes 803 um2, against 670 um2 before, and its longer ``clki`` riser adds about 9 fF to that net.
