@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from snelatch import netlist as writer, sizes
-from snelatch.layout import LayoutError, centroid, devices, floorplan, symmetry
+from snelatch.layout import LayoutError, centroid, devices, floorplan, magic, symmetry
 from snelatch.spice import netlist
 from snelatch.layout.__main__ import main
 from snelatch.layout import rules
@@ -154,6 +154,36 @@ def test_pair_rows_end_in_dummies_tied_to_ground(first_cut_layout):
 def test_every_port_is_labelled_once_in_netlist_order(first_cut_layout):
     circuit, layout = first_cut_layout
     assert [net for net, _ in layout.labels] == circuit.ports
+
+
+# Probe labels
+
+def script_labels(layout):
+    """Each label of the layout's Magic script, and whether a port is made of it."""
+    lines = magic.script(layout, "sar_comparator.gds").splitlines()
+    return [(line.split()[1], after.startswith("port make"))
+            for line, after in zip(lines, lines[1:] + [""]) if line.startswith("label ")]
+
+
+def check_probes(circuit, layout):
+    labels = script_labels(layout)
+    assert [net for net, port in labels if port] == circuit.ports
+    assert {"x", "y"} <= {net for net, port in labels if not port}
+    for net, label in layout.probes:
+        assert any(name == net and layer == "metal4" and riser.x0 <= label.x0 and label.x1 <= riser.x1
+                   and riser.y0 <= label.y0 and label.y1 <= riser.y1 for name, layer, riser in layout.routing), net
+
+
+def test_latch_nodes_are_labelled_on_their_risers_without_ports(first_cut_layout):
+    check_probes(*first_cut_layout)
+
+
+@pytest.mark.parametrize("net", ["x", "y"])
+def test_a_missing_probe_label_fails_the_check(first_cut_layout, net):
+    circuit, layout = first_cut_layout
+    fewer = [(name, box) for name, box in layout.probes if name != net]
+    with pytest.raises(AssertionError):
+        check_probes(circuit, dataclasses.replace(layout, probes=fewer))
 
 
 def test_dummies_keep_the_pair_length_and_are_tied_to_the_ring_alone(first_cut_layout):

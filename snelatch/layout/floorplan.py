@@ -18,6 +18,9 @@ from .devices import Box, Variant, upside_down
 
 TOP = 10 ** 6
 SIDES = ("left", "right")
+# Latch nodes labelled without a port. An extraction that no longer matches the schematic keeps only the names
+# labelled in the top cell, and the benches probe these two
+PROBES = ("x", "y")
 # Riser crowding, per band, in track steps
 CROWDING = 4 * r.RISER_PITCH
 
@@ -154,6 +157,7 @@ class Layout:
     centre: int = 0
     routing: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
+    probes: list = field(default_factory=list)
 
 
 def supplies(circuit):
@@ -728,8 +732,9 @@ def draw(circuit, shapes, extra):
                 paint.append(("metal1", Box(x0, base_y + pads[0].y0, x1, base_y + pads[0].y1)))
         route_band(band, paint, routing)
 
-    # Risers and port labels
+    # Risers, port labels and probe labels
     pair_ys = [band.track_y(wire) for band in pair for wire in band.tracks]
+    probes = {}
     for unit in units:
         ends = []
         for riser in unit.risers:
@@ -748,7 +753,14 @@ def draw(circuit, shapes, extra):
             if riser.label:
                 end = low if riser.low == -TOP else high - r.RISER
                 labels.append((riser.net, Box(column - r.RISER // 2, end, column + r.RISER // 2, end + r.RISER)))
+            own = riser.side in ("", mirror.sides.get(riser.net, "left"))
+            if riser.net in PROBES and own and riser.net not in probes:
+                end = high - r.RISER
+                probes[riser.net] = Box(column - r.RISER // 2, end, column + r.RISER // 2, end + r.RISER)
     paint += [(layer, box) for _, layer, box in routing if layer in ("metal4", "via3")]
+    for net in PROBES:
+        if net not in probes:
+            raise LayoutError(f"net {net} has no riser to carry its probe label")
 
     # Guard ring, taps and the n-well
     taps = guard_ring(Box(shift, 0, shift + ring_right, ring_top), paint, plus.thick)
@@ -769,7 +781,8 @@ def draw(circuit, shapes, extra):
                                    width + r.WELL_OVER_TAP, band.top + (0 if above else r.WELL_OVER_DEVICE))))
     labels.sort(key=lambda item: circuit.ports.index(item[0]))
     return Layout(circuit.name, circuit.ports, placed, paint, labels, max([width] + [box.x1 for _, box in paint]),
-                  height, fingers, bands, taps, reach, width // 2, routing, mirror.pairs())
+                  height, fingers, bands, taps, reach, width // 2, routing, mirror.pairs(),
+                  [(net, probes[net]) for net in PROBES])
 
 
 def place(bands, width, base, halves, ring_right, mirror, crossing, supplies, tap_column):

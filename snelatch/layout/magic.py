@@ -41,6 +41,9 @@ def script(layout, gds):
     lines += ["", "# Ports in netlist order"]
     for number, (net, b) in enumerate(layout.labels, 1):
         lines += [box(b), f"label {net} c metal4", f"port make {number}"]
+    lines += ["", "# Probe labels"]
+    for net, b in layout.probes:
+        lines += [box(b), f"label {net} c metal4"]
     lines += [
         "",
         "select top cell",
