@@ -72,8 +72,6 @@ Until the sizer exists, ``sizes/sar_comparator.json`` holds a hand-picked first 
 Layout
 ------
 
-The input pair is a common-centroid array, ABBA over BAAB with a dummy at each row end, inside its own closed ring of p+ tap tied to ``vss``. The latch, the clock buffer, the claims, the SR stage and the valid logic sit in rows above it. Each terminal drops a metal2 stub to a metal3 track of its net inside its row, and metal4 risers join a net's tracks in different rows. Every port is labelled on its riser in the top cell, and so are ``x`` and ``y``, without ports, so that a bench can probe them on a netlist extracted from a layout that no longer matches the schematic. The block takes 669.87 um2.
+The latch and the logic after it are drawn as mirror images about the centre line of the input pair, so that ``p`` and ``q``, ``x`` and ``y``, ``inp`` and ``inn``, the two claims and the two outputs each see the same wiring. Each transistor sits opposite its twin, a net and its image take the same track in every row and mirrored risers, and ``clki`` comes down a single riser on the centre line, so both halves see the same clock coupling and the same clock arrival. The lower row of the input pair is drawn upside down, which lets a half turn map the whole array onto itself with the sides exchanged, and every riser through the array runs its full height. The cross-coupled nodes and the outputs reach both halves, so each runs as one leg a side, and the legs meet in a crossing band between ``vss`` shield tracks. The clock buffer and the valid NAND stack have no twins and sit in plain rows at the top, where every track is widened to its own mirror image so that the output risers cross them alike. We do this because the first layout ran ``q`` beside ``clki`` and a claim, 1.6 fF to each that ``p`` did not see, and put 1.4 fF between ``x`` and ``outn`` against 0.4 fF between ``x`` and ``outp``. In the mirrored layout each pair of nets carries the same total capacitance in the netlist that signoff extracts, 16.8 fF on ``p`` and on ``q`` and 17.6 fF on ``x`` and on ``y``.
 
-The routing is not mirror-symmetric. In the netlist that signoff extracts, ``q`` sees 1.6 fF to ``clki`` and 1.7 fF to claim P that ``p`` does not, and ``x`` sees 1.4 fF to ``outn`` against 0.4 fF to ``outp``. The ``decision`` bench puts the trip point at +0.61 mV at tt 27 C and 1.14 V (the deck run by hand with ngspice on that netlist).
-
-We tried a layout drawn as mirror images about the pair's centre line, with every pair of nets on mirrored tracks and ``clki`` on one riser down the middle. Its pairs of nets carried equal capacitance in the extracted netlist, 16.8 fF on ``p`` and ``q`` and 17.6 fF on ``x`` and ``y``, but the bench put its trip point at +2.09 mV at the same point, because the extraction lumps the wiring capacitance of ``clki`` into four parts of 8.2 fF on four of its nodes and one of them landed behind the gate resistance of ``reset_y`` alone. With every wire resistor of that netlist set to 1 mohm the trip point fell to -0.25 mV at tt 27 C and 1.20 V. The mirrored layout also took 803 um2, its longer clock riser added about 9 fF to ``clki``, and one ``decision`` run on it took 149 s of CPU against 62 s. We went back to the layout above, and the offset work will revisit the pair's routing with the offset bench.
+The ``decision`` bench still finds a trip point of +1.67 mV at tt 27 C and +1.06 mV at ss -40 C, both at 1.20 V (``signoff sim signoff/sar_comparator.toml decision --corner tt_27,ss_m40 --at vdd=1.2``). A mirrored drawing does not give a mirrored extraction. The extracted netlist lumps the wiring capacitance of ``clki`` into four equal parts of 8.2 fF on four of its resistor nodes, and one of them sits behind the gate resistance of ``reset_y`` with none behind ``reset_x``, so ``y`` is released later than ``x``. With every wire resistor of the extracted netlist set to 1 mohm, the same deck run by hand with ngspice gives -0.25 mV at tt 27 C, 1.20 V. The mirrored layout takes 803 um2, against 670 um2 before, and its longer ``clki`` riser adds about 9 fF to that net.

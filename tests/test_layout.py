@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from snelatch import netlist as writer, sizes
-from snelatch.layout import LayoutError, centroid, devices, floorplan, magic
+from snelatch.layout import LayoutError, centroid, devices, floorplan, magic, symmetry
 from snelatch.spice import netlist
 from snelatch.layout.__main__ import main
 from snelatch.layout import rules
@@ -170,11 +170,11 @@ def check_probes(circuit, layout):
     assert [net for net, port in labels if port] == circuit.ports
     assert {"x", "y"} <= {net for net, port in labels if not port}
     for net, label in layout.probes:
-        assert any(layer == "metal4" and box.x0 <= label.x0 and label.x1 <= box.x1 and box.y0 <= label.y0
-                   and label.y1 <= box.y1 for layer, box in layout.paint), net
+        assert any(name == net and layer == "metal4" and riser.x0 <= label.x0 and label.x1 <= riser.x1
+                   and riser.y0 <= label.y0 and label.y1 <= riser.y1 for name, layer, riser in layout.routing), net
 
 
-def test_latch_nodes_are_labelled_on_metal_without_ports(first_cut_layout):
+def test_latch_nodes_are_labelled_on_their_risers_without_ports(first_cut_layout):
     check_probes(*first_cut_layout)
 
 
@@ -264,3 +264,74 @@ def test_the_reach_fails_without_fingers_or_with_an_open_ring():
         floorplan.guard_reach(left_open, [finger(100, 100)])
     with pytest.raises(LayoutError, match="has no guard ring"):
         floorplan.guard_reach(taps, [finger(600, 100)])
+
+
+# Mirror symmetry of the latch and the logic after it
+
+LATCH_PAIRS = {("latch.p", "latch.q"), ("x", "y"), ("inp", "inn"), ("claimp", "claimn"), ("outn", "outp")}
+
+
+def test_twins_are_found_from_the_input_pair_outwards():
+    circuit = flat(writer.write(sizes.load(ROOT / "sizes" / "sar_comparator.json"), plain=True))
+    plus, minus = floorplan.input_pair(circuit)
+    mirror = symmetry.find(circuit, plus, minus, {"vdd", "vss"})
+    twins = {one.name: other.name for one, other in mirror.twins.items()}
+    assert twins["latch.cross_np"] == "latch.cross_nn"
+    assert twins["claims.claimp_p"] == "claims.claimn_p"
+    assert twins["latch.tail"] == "latch.tail"
+    assert LATCH_PAIRS <= set(mirror.pairs())
+
+
+def mirrored_pairs(layout):
+    """Mirror-image nets that stay out of the plain rows, where the clock buffer and the valid stack sit."""
+    plain = {pin.net for band in layout.bands if band.kind in ("n", "p") and not band.mirrored for pin in band.pins}
+    return [pair for pair in layout.pairs if not set(pair) & plain]
+
+
+def check_balanced(layout):
+    pairs = mirrored_pairs(layout)
+    assert LATCH_PAIRS <= set(pairs)
+    assert symmetry.unbalanced(layout.routing, pairs) == []
+
+
+def test_mirror_images_have_equal_routing_on_every_layer(first_cut_layout):
+    check_balanced(first_cut_layout[1])
+
+
+def test_a_track_one_step_longer_on_one_side_fails_the_balance(first_cut_layout):
+    _, layout = first_cut_layout
+    index = next(place for place, (net, layer, _) in enumerate(layout.routing)
+                 if net == "latch.q" and layer == "metal3")
+    net, layer, box = layout.routing[index]
+    longer = list(layout.routing)
+    longer[index] = (net, layer, devices.Box(box.x0, box.y0, box.x1 + 1, box.y1))
+    with pytest.raises(AssertionError):
+        check_balanced(dataclasses.replace(layout, routing=longer))
+
+
+def test_mirror_images_sit_at_mirrored_places(first_cut_layout):
+    _, layout = first_cut_layout
+    width = 2 * layout.centre
+    image = dict(layout.pairs) | {other: one for one, other in layout.pairs}
+
+    def mirrored(wire):
+        net, _, part = wire.partition(":")
+        part = {"left": "right", "right": "left"}.get(part, part)
+        return image.get(net, net) + (f":{part}" if part else "")
+
+    bands = [band for band in layout.bands if band.mirrored]
+    assert len(bands) >= 2
+    for band in bands:
+        for cell, twin in zip(band.cells, band.images):
+            assert twin.x == width - cell.x - cell.shape.width
+        for wire, row in band.tracks.items():
+            low, high = band.spans[wire]
+            assert band.tracks[mirrored(wire)] == row
+            assert band.spans[mirrored(wire)] == (width - high, width - low)
+
+    # The pair's upper row is its lower row turned through a half turn
+    lower, upper = layout.bands[:2]
+    for wire, row in upper.tracks.items():
+        low, high = upper.spans[wire]
+        assert lower.tracks[mirrored(wire)] == row
+        assert lower.spans[mirrored(wire)] == (width - high, width - low)

@@ -67,6 +67,16 @@ class Shape:
         return max(box.y1 for box in self.metal)
 
 
+def upside_down(shape):
+    """The same transistor turned over about its horizontal centre line, as Magic's upsidedown leaves it."""
+    def turn(box):
+        return Box(box.x0, shape.height - box.y1, box.x1, shape.height - box.y0)
+
+    return Shape(shape.variant, shape.width, shape.height, tuple(map(turn, shape.strips)),
+                 tuple(map(turn, shape.pads)), tuple(map(turn, shape.metal)), tuple(map(turn, shape.channels)),
+                 turn(shape.diffusion), tuple(map(turn, shape.local)))
+
+
 def rectangles(text, path):
     """Layer name to rectangles in 5 nm steps, from a .mag file."""
     scale = 2

@@ -4,17 +4,25 @@ Every row is a band. Each terminal drops a metal2 stub to a metal3 track of its 
 the band, and metal4 risers join a net's tracks in different bands. Stubs never share a column: a long
 gate takes its via on its own pad, and short gates are joined by a metal1 bar over their pads that ends
 in a via just left of the transistor.
+
+The latch and the logic after it are mirror images about the centre line of the input pair, each transistor
+opposite its twin. A net that reaches both halves, as the cross-coupled nodes and the outputs do, runs as one
+leg in each half, and its legs meet in a crossing band between shield tracks. Transistors without a twin, the
+clock buffer among them, sit in plain rows at the top.
 """
 from dataclasses import dataclass, field
 
-from . import LayoutError, centroid
+from . import LayoutError, centroid, symmetry
 from . import rules as r
-from .devices import Box, Variant
+from .devices import Box, Variant, upside_down
 
 TOP = 10 ** 6
+SIDES = ("left", "right")
 # Latch nodes labelled without a port. An extraction that no longer matches the schematic keeps only the names
 # labelled in the top cell, and the benches probe these two
 PROBES = ("x", "y")
+# Riser crowding, per band, in track steps
+CROWDING = 4 * r.RISER_PITCH
 
 
 @dataclass
@@ -28,6 +36,8 @@ class Cell:
     y: int = 0
     via: int = None
     butted: str = None
+    flipped: bool = False
+    upside: bool = False
 
     @property
     def direct(self):
@@ -36,11 +46,26 @@ class Cell:
 
 @dataclass
 class Pin:
-    """A terminal's via, with y above the band's bottom; a via with no y sits on its net's track."""
+    """A terminal's via, with y above the band's bottom; a via with no y sits on its net's track.
+
+    `part` splits a net into wires of its own in one band: a leg on one side of the centre line, or a shield."""
     net: str
     x: int
     y: int = None
     along: str = "x"
+    part: str = ""
+
+    @property
+    def wire(self):
+        return f"{self.net}:{self.part}" if self.part else self.net
+
+
+def wire_net(wire):
+    return wire.partition(":")[0]
+
+
+def wire_part(wire):
+    return wire.partition(":")[2]
 
 
 @dataclass
@@ -56,9 +81,55 @@ class Band:
     spans: dict = field(default_factory=dict)
     count: int = 0
     offset: int = 0
+    images: list = field(default_factory=list)
+    crossings: list = field(default_factory=list)
+    columns: dict = field(default_factory=dict)
+    shield: str = None
+    upside: bool = False
+
+    @property
+    def mirrored(self):
+        return bool(self.images)
+
+    @property
+    def wires(self):
+        found = {pin.wire for pin in self.pins}
+        for index, (one, other) in enumerate(self.crossings):
+            found |= {one, other, f"{self.shield}:shield{index}", f"{self.shield}:shield{index + 1}"}
+        return found
 
     def track_y(self, net):
+        if self.upside:
+            return self.top - r.TRACK // 2 - self.tracks[net] * r.TRACK_PITCH
         return self.y0 + r.TRACK // 2 + self.tracks[net] * r.TRACK_PITCH
+
+
+@dataclass
+class Riser:
+    """A metal4 column of one net between bands `low` and `high`. A riser on one side joins that side's legs."""
+    net: str
+    side: str = ""
+    column: int = None
+    low: int = 0
+    high: int = 0
+    label: bool = False
+
+    def attaches(self, wire):
+        part = wire_part(wire)
+        return wire_net(wire) == self.net and (part not in SIDES or part == self.side)
+
+
+@dataclass
+class Unit:
+    """Risers that are placed together: a net and its mirror image, or a net that is its own image.
+
+    A `fed` net is driven from the plain rows, so it must reach the halves through one riser on the centre line."""
+    kind: str
+    risers: list
+    low: int = 0
+    high: int = 0
+    fed: bool = False
+    quiet: bool = False
 
 
 @dataclass
@@ -83,6 +154,9 @@ class Layout:
     bands: list
     taps: list
     reach: dict
+    centre: int = 0
+    routing: list = field(default_factory=list)
+    pairs: list = field(default_factory=list)
     probes: list = field(default_factory=list)
 
 
@@ -187,25 +261,31 @@ def cell_pins(cell, offset):
 
 def pair_rows(plus, minus, ground, shapes):
     """Each row is ABBA between two dummies, as one multi-finger cell with shared diffusion where each
-    gate can take its own via, else as one cell a finger. The dummies are butted against the ring and tied to it."""
+    gate can take its own via, else as one cell a finger. The dummies are butted against the ring and tied to it.
+
+    The lower row is drawn upside down, so that a half turn about the array's centre maps the whole array onto
+    itself with the two sides exchanged."""
     single, *array = pair_variants(plus)
     units, _ = centroid.units(plus.count, plus.w)
     sides = {"A": plus, "B": minus}
     rows = []
     for number, letters in enumerate(centroid.pattern(units)):
+        upside = number == 0
+        drawn = {variant: upside_down(shapes[variant]) if upside else shapes[variant] for variant in (single, *array)}
         inner = letters[1:-1]
-        row = [Cell(f"pair_dummy{number}_left", shapes[single], [ground] * 2, [ground], ["dummy"],
-                    butted="left")]
-        if array and direct_gates(shapes[array[0]]):
-            row.append(Cell(f"pair_row{number}", shapes[array[0]], shared_strips(inner, sides, number),
+        row = [Cell(f"pair_dummy{number}_left", drawn[single], [ground] * 2, [ground], ["dummy"], butted="left")]
+        if array and direct_gates(drawn[array[0]]):
+            row.append(Cell(f"pair_row{number}", drawn[array[0]], shared_strips(inner, sides, number),
                             [sides[letter].gate for letter in inner], [sides[letter].name for letter in inner]))
         else:
             for index, letter in enumerate(inner):
                 side = sides[letter]
-                row.append(Cell(f"pair_row{number}_{index}", shapes[single], [side.source, side.drain],
+                row.append(Cell(f"pair_row{number}_{index}", drawn[single], [side.source, side.drain],
                                 [side.gate], [side.name]))
-        row.append(Cell(f"pair_dummy{number}_right", shapes[single], [ground] * 2, [ground], ["dummy"],
+        row.append(Cell(f"pair_dummy{number}_right", drawn[single], [ground] * 2, [ground], ["dummy"],
                         butted="right"))
+        for cell in row:
+            cell.upside = upside
         rows.append(row)
     return rows
 
@@ -290,7 +370,10 @@ def tie_to_ring(cell, edge, thick, paint):
                   ("metal1", Box(outer.x1, outer.y0, ring, outer.y1)),
                   ("metal1", Box(pad.x1, pad.y0, ring, pad.y1)),
                   ("metal1", Box(inner.x0, pad.y0, pad.x0, pad.y1))]
-    paint.append(("metal1", Box(inner.x0, inner.y1, inner.x1, pad.y1)))
+    if pad.cy > inner.cy:
+        paint.append(("metal1", Box(inner.x0, inner.y1, inner.x1, pad.y1)))
+    else:
+        paint.append(("metal1", Box(inner.x0, pad.y0, inner.x1, inner.y0)))
     return tongue
 
 
@@ -337,20 +420,60 @@ def guard_reach(taps, diffusions, limit=r.GUARD_REACH):
     return reach
 
 
-def logic_cells(circuit, channel, skip, shapes):
+
+def transistor_cells(transistor, shapes):
+    if transistor.thick:
+        raise LayoutError(f"{transistor.name}: only the input pair may be a thick-oxide device")
+    drawn = finger_cells(transistor)
     cells = []
-    for transistor in circuit.transistors:
-        if transistor in skip or transistor.channel != channel:
-            continue
-        if transistor.thick:
-            raise LayoutError(f"{transistor.name}: only the input pair may be a thick-oxide device")
-        drawn = finger_cells(transistor)
-        for index, variant in enumerate(drawn):
-            suffix = f"_{index + 1}" if len(drawn) > 1 else ""
-            strips = [transistor.source if place % 2 == 0 else transistor.drain for place in range(variant.nf + 1)]
-            cells.append(Cell((transistor.name + suffix).replace(".", "_"), shapes[variant], strips,
-                              [transistor.gate] * variant.nf, [transistor.name] * variant.nf))
+    for index, variant in enumerate(drawn):
+        suffix = f"_{index + 1}" if len(drawn) > 1 else ""
+        strips = [transistor.source if place % 2 == 0 else transistor.drain for place in range(variant.nf + 1)]
+        cells.append(Cell((transistor.name + suffix).replace(".", "_"), shapes[variant], strips,
+                          [transistor.gate] * variant.nf, [transistor.name] * variant.nf))
     return cells
+
+
+def symmetric(shape):
+    """True where a drawn transistor is its own mirror image, so that its twin needs no flip."""
+    def same(boxes):
+        return (sorted((shape.width - b.x1, b.y0, shape.width - b.x0, b.y1) for b in boxes)
+                == sorted((b.x0, b.y0, b.x1, b.y1) for b in boxes))
+    return all(same(boxes) for boxes in (shape.strips, shape.pads, shape.metal, shape.channels, shape.local,
+                                         (shape.diffusion,)))
+
+
+def reflect(cell, image, mirror):
+    """Give `image` the strips and gates of `cell` seen in the mirror, with the other side's nets."""
+    image.strips = [mirror.net(net) for net in reversed(cell.strips)]
+    image.gates = [mirror.net(net) for net in reversed(cell.gates)]
+    image.flipped = True
+    return image
+
+
+def logic_groups(circuit, mirror, shapes, skip, supplies):
+    """Twin cells for either side of the centre line, and plain cells, by channel.
+
+    A transistor that is its own twin is split across the line when it has an even number of cells and
+    carries a net of the pair's side, as the tail does. The others, like the clock buffer, are plain."""
+    drawn = {t: transistor_cells(t, shapes) for t in circuit.transistors if t not in skip}
+    paired = [t for t, other in mirror.twins.items() if other is not t]
+    sided = {net for t in paired for net in (t.drain, t.source)} - set(supplies)
+    twins, plain = {"n": [], "p": []}, {"n": [], "p": []}
+    for transistor, cells in drawn.items():
+        other = mirror.twins.get(transistor)
+        whole = all(symmetric(cell.shape) for cell in cells)
+        if other is not None and other is not transistor and whole:
+            if transistor in mirror.left:
+                twins[transistor.channel] += [(cell, reflect(cell, image, mirror))
+                                              for cell, image in zip(cells, drawn[other])]
+        elif other is transistor and whole and len(cells) % 2 == 0 and {transistor.drain, transistor.source} & sided:
+            half = len(cells) // 2
+            twins[transistor.channel] += [(cell, reflect(cell, image, mirror))
+                                          for cell, image in zip(cells[:half], reversed(cells[half:]))]
+        else:
+            plain[transistor.channel] += cells
+    return twins, plain
 
 
 def split(cells, count, column):
@@ -363,11 +486,15 @@ def split(cells, count, column):
     return rows
 
 
-def density(cells, column, extra):
-    """Most nets that cross one x, and their summed spans, for a row in this order."""
-    place_row(cells, -TOP, column)
+def density(cells, column, extra, centre=()):
+    """Most nets that cross one x, and their summed spans, for a row in this order.
+
+    Nets in `centre` also reach just past the row's right end, where the centre line will be."""
+    right = place_row(cells, -TOP, column)
+    pins = extra + [pin for cell in cells for pin in cell_pins(cell, 0)]
+    pins += [Pin(net, right + r.COLUMN_GAP) for net in sorted({pin.net for pin in pins} & set(centre))]
     reach = {}
-    for pin in extra + [pin for cell in cells for pin in cell_pins(cell, 0)]:
+    for pin in pins:
         low, high = reach.get(pin.net, (pin.x, pin.x))
         reach[pin.net] = (min(low, pin.x), max(high, pin.x))
     edges = sorted([(low, 1) for low, _ in reach.values()] + [(high, -1) for _, high in reach.values()],
@@ -379,9 +506,9 @@ def density(cells, column, extra):
     return most, sum(high - low for low, high in reach.values())
 
 
-def order(cells, column, extra):
+def order(cells, column, extra, centre=()):
     """Move cells one at a time while that lowers the row's track density or its wire length."""
-    best = density(cells, column, extra)
+    best = density(cells, column, extra, centre)
     improved = True
     while improved:
         improved = False
@@ -391,10 +518,40 @@ def order(cells, column, extra):
                     continue
                 trial = cells[:index] + cells[index + 1:]
                 trial.insert(place, cells[index])
-                cost = density(trial, column, extra)
+                cost = density(trial, column, extra, centre)
                 if cost < best:
                     cells, best, improved = trial, cost, True
     return cells
+
+
+def fill(cells, target, column):
+    """Cut a list of cells into rows in their order, each row as full as `target` allows."""
+    rows = [[]]
+    for cell in cells:
+        if rows[-1] and place_row(rows[-1] + [cell], -TOP, column) > target:
+            rows.append([])
+        rows[-1].append(cell)
+    return rows
+
+
+def nearness(circuit, plus, minus, supplies):
+    """Steps from the input pair to each transistor, through the nets that they share."""
+    reach = {net: 0 for net in (plus.drain, minus.drain, plus.source)}
+    steps = {}
+    changed = True
+    while changed:
+        changed = False
+        for transistor in circuit.transistors:
+            nets = [net for net in (transistor.drain, transistor.gate, transistor.source) if net not in supplies]
+            known = [reach[net] for net in nets if net in reach]
+            if not known or steps.get(transistor.name, TOP) <= min(known) + 1:
+                continue
+            steps[transistor.name] = min(known) + 1
+            for net in nets:
+                if reach.get(net, TOP) > steps[transistor.name]:
+                    reach[net] = steps[transistor.name]
+            changed = True
+    return {transistor.name: steps.get(transistor.name, TOP) for transistor in circuit.transistors}
 
 
 def rows_needed(cells, target, column):
@@ -402,6 +559,16 @@ def rows_needed(cells, target, column):
     while any(place_row(row, -TOP, column) > target for row in split(cells, count, column) if row):
         count += 1
     return count
+
+
+def inner_half(band):
+    """How far a left half reaches towards the centre line, with half of each spacing to its mirror image."""
+    last = band.cells[-1]
+    column = max(pin.x for cell in band.cells for pin in cell_pins(cell, 0))
+    return max(last.x + last.shape.width + (r.DIFFUSION_SPACE + 1) // 2,
+               metal_edge(last) + (r.METAL1_SPACE + 1) // 2,
+               column + r.TRACK_END + (r.METAL3_SPACE + 1) // 2,
+               column + (r.COLUMN_GAP + 1) // 2)
 
 
 def build(circuit, shapes):
@@ -413,134 +580,197 @@ def build(circuit, shapes):
 def draw(circuit, shapes, extra):
     ground, supply = supplies(circuit)
     plus, minus = input_pair(circuit)
+    mirror = symmetry.find(circuit, plus, minus, {net for net in (ground, supply) if net})
 
     # Input pair inside its ring, with the end dummies butted against the ring's tap
-    bands = []
-    ring_column = r.RING // 2
+    pair = []
     for number, cells in enumerate(pair_rows(plus, minus, ground, shapes)):
-        right = place_pair_row(cells, r.RING)
-        bands.append(Band(f"pair{number}", "pair", cells, right=right))
-    inner_right = max(band.right for band in bands)
-    for band in bands:
+        pair.append(Band(f"pair{number}", "pair", cells, right=place_pair_row(cells, r.RING), upside=cells[0].upside))
+    inner_right = max(band.right for band in pair)
+    # The centre line must fall on the grid, so an odd ring takes one more step on its right
+    inner_right += (inner_right + r.RING) % 2
+    for band in pair:
         band.cells[-1].x += inner_right - band.right
         band.right = inner_right
-    bands[0].pins.append(Pin(ground, ring_column))
     ring_right = inner_right + r.RING
 
-    # Logic rows, n and p interleaved so that each block's rows sit close together
+    # Logic rows, twins as left halves
     tap_column = r.TAP_METAL_INSET + r.VIA1_METAL + r.VIA1 // 2
-    target = max(ring_right, r.um(12)) - r.RING + extra
-    rows = []
+    target = max(ring_right, r.um(12)) + extra
+    twins, plain = logic_groups(circuit, mirror, shapes, (plus, minus), (ground, supply))
+    near = nearness(circuit, plus, minus, (ground, supply))
     for channel in "np":
-        cells = logic_cells(circuit, channel, (plus, minus), shapes)
-        if not cells:
-            continue
-        count = rows_needed(cells, target, tap_column)
-        tap_pin = Pin(ground if channel == "n" else supply, tap_column)
-        for index, row in enumerate(split(cells, count, tap_column)):
-            rows.append((index / count, channel, order(row, tap_column, [tap_pin])))
-    for index, (_, channel, cells) in enumerate(sorted(rows, key=lambda row: row[:2])):
-        bands.append(Band(f"{channel}{index}", channel, cells))
-    for band in bands:
-        if band.kind != "pair":
-            band.offset = r.TAP_HEIGHT + r.TAP_TO_DEVICE
-            band.right = place_row(band.cells, -TOP, tap_column)
-            band.pins.append(Pin(ground if band.kind == "n" else supply, tap_column, r.TAP_HEIGHT // 2))
-        for cell in band.cells:
-            band.pins.extend(cell_pins(cell, band.offset))
+        twins[channel].sort(key=lambda twin: near[twin[0].owners[0]])
+    images = {cell.name: image for channel in "np" for cell, image in twins[channel]}
+    # Nets drawn towards the centre line
+    left_nets = {net for channel in "np" for cell, _ in twins[channel] for net in cell.strips + cell.gates}
+    shared = {net for net, image in mirror.nets.items() if net == image} - {ground, supply}
+    shared |= {net for net in left_nets if mirror.net(net) != net and mirror.net(net) in left_nets}
+    rows = []
+    for mirrored, groups, width in ((True, twins, target // 2), (False, plain, target - r.RING)):
+        found = []
+        for channel in "np":
+            cells = [cell for cell, _ in groups[channel]] if mirrored else groups[channel]
+            if not cells:
+                continue
+            tap_pin = Pin(ground if channel == "n" else supply, tap_column)
+            if mirrored:
+                cut = fill(cells, width, tap_column)
+            else:
+                cut = split(cells, rows_needed(cells, width, tap_column), tap_column)
+            for index, row in enumerate(cut):
+                found.append((index / len(cut), channel, order(row, tap_column, [tap_pin], shared if mirrored else ())))
+        # The plain rows begin with the channel that the mirrored rows end with, so that the two share a well
+        first = rows[-1].kind if rows else "n"
+        for _, channel, row in sorted(found, key=lambda item: (item[0], item[1] != first)):
+            rows.append(Band(f"{channel}{len(rows)}", channel, row,
+                             images=[images[cell.name] for cell in row] if mirrored else []))
+    for band in rows:
+        band.offset = r.TAP_HEIGHT + r.TAP_TO_DEVICE
+        band.right = place_row(band.cells, -TOP, tap_column)
 
-    # Risers join a net across bands. Ports of the pair alone leave by the bottom edge, the rest by the top
-    places = {}
-    for position, band in enumerate(bands):
-        for pin in band.pins:
-            places.setdefault(pin.net, set()).add(position)
+    # Crossing bands between shields
+    bands = pair + rows
+    held = [{net for cell in band.cells for net in cell.strips + cell.gates} for band in bands]
+    crossing = []
+    for one, other in mirror.pairs():
+        holding = [position for position, band in enumerate(bands)
+                   if band.mirrored and one in held[position] and other in held[position]]
+        if holding:
+            crossing.append((min(holding), one, other))
+    for lowest, one, other in sorted(crossing, reverse=True):
+        if bands[lowest + 1].kind != "cross":
+            bands.insert(lowest + 1, Band("cross", "cross", [], shield=ground))
+        bands[lowest + 1].crossings.insert(0, (one, other))
+    crossing = {net for _, one, other in crossing for net in (one, other)}
+
+    base = {cell.name: (cell.x, cell.via) for band in bands for cell in band.cells}
+    halves = {band.name: inner_half(band) for band in rows if band.mirrored}
+    width = max([ring_right] + [2 * half for half in halves.values()]
+                + [band.right + r.RING for band in rows if not band.mirrored])
+    width += width % 2
+    # Widen until the risers fit
+    while True:
+        shift = place(bands, width, base, halves, ring_right, mirror, crossing, (ground, supply), tap_column)
+        units, where = riser_units(bands, mirror, circuit.ports, (ground, supply))
+        if assign_columns(units, bands, width):
+            break
+        width += 2 * r.RISER_PITCH
     for port in circuit.ports:
-        if port not in places:
+        if port not in where:
             raise LayoutError(f"port {port} reaches no transistor")
-    pair_bands = sum(band.kind == "pair" for band in bands)
-    spans = {}
-    for net, found in places.items():
-        low, high = min(found), max(found)
-        if net in circuit.ports:
-            low, high = (-TOP, high) if high < pair_bands else (low, TOP)
-        if net in circuit.ports or len(found) > 1:
-            spans[net] = (low, high)
-    right_edge = max(ring_right, max(band.right for band in bands) + r.RING)
-    risers = assign_risers(spans, bands, right_edge)
-    for band in bands:
-        pack_tracks(band, risers)
+    risers = [riser for unit in units for riser in unit.risers]
+    for position, band in enumerate(bands):
+        band.columns = {}
+        for riser in risers:
+            if riser.low <= position <= riser.high:
+                for wire in band.wires:
+                    if riser.attaches(wire):
+                        band.columns.setdefault(wire, []).append(riser.column)
+    pack_pair(pair[-1], pair[0], mirror)
+    for band in bands[len(pair):]:
+        if band.kind == "cross":
+            pack_crossing(band)
+        elif band.mirrored:
+            pack_mirrored(band, mirror)
+        else:
+            pack_tracks(band, band.columns, width)
 
     # The upper row of the pair sits at the top of its band, close to the ring, when its tracks need more height
-    upper = bands[pair_bands - 1]
+    upper = pair[-1]
     lift = max(0, upper.count * r.TRACK_PITCH - r.METAL3_SPACE - max(cell.shape.height for cell in upper.cells))
     upper.offset += lift
     for pin in upper.pins:
         if pin.y is not None:
             pin.y += lift
 
-    # Heights, bottom up, with the logic clear of the thick oxide
+    # Heights, bottom up
     y = r.RING + r.RING_CLEARANCE
-    ring_top = None
+    ring_top = below = None
     for position, band in enumerate(bands):
-        if band.kind != "pair" and ring_top is None:
-            ring_top = bands[position - 1].top + r.RING_CLEARANCE + r.RING
-            y = ring_top + (r.THICK_OXIDE_GAP if band.kind == "n" else r.WELL_OVER_TAP + r.THICK_OXIDE_TO_WELL)
-        elif band.kind == "p" and bands[position - 1].kind != "p":
-            y += r.WELL_OVER_TAP + r.WELL_TO_DIFFUSION - r.BAND_GAP
-        elif band.kind == "n" and bands[position - 1].kind == "p":
-            y += max(0, r.WELL_OVER_DEVICE + r.WELL_TO_TAP - r.BAND_GAP)
-        elif band.kind == "pair" and position and plus.thick:
-            below = bands[position - 1]
-            top = below.y0 + below.offset + max(cell.shape.diffusion.y1 for cell in below.cells)
-            y = max(y, top + r.PAIR_ROW_GAP - band.offset - min(cell.shape.diffusion.y0 for cell in band.cells))
+        if band.kind == "pair":
+            if position and plus.thick:
+                top = below.y0 + below.offset + max(cell.shape.diffusion.y1 for cell in below.cells)
+                y = max(y, top + r.PAIR_ROW_GAP - band.offset - min(cell.shape.diffusion.y0 for cell in band.cells))
+        else:
+            if ring_top is None:
+                ring_top = bands[position - 1].top + r.RING_CLEARANCE + r.RING
+                y = ring_top + r.BAND_GAP
+            if band.kind == "cross":
+                pass
+            elif below.kind == "pair":
+                y = max(y, ring_top + (r.THICK_OXIDE_GAP if band.kind == "n"
+                                       else r.WELL_OVER_TAP + r.THICK_OXIDE_TO_WELL))
+            elif band.kind == "p" and below.kind != "p":
+                y = max(y, below.top + r.WELL_OVER_TAP + r.WELL_TO_DIFFUSION)
+            elif band.kind == "n" and below.kind == "p":
+                y = max(y, below.top + max(r.BAND_GAP, r.WELL_OVER_DEVICE + r.WELL_TO_TAP))
         band.y0 = y
-        cell_top = max(y + band.offset + cell.shape.height for cell in band.cells)
+        cell_top = max((y + band.offset + cell.shape.height for cell in band.cells), default=y)
         band.top = max(cell_top, y + band.count * r.TRACK_PITCH - r.METAL3_SPACE)
         y = band.top + r.BAND_GAP
+        if band.kind != "cross":
+            below = band
     height = y - r.BAND_GAP
 
-    # Cells and the bars over short gates' pads
-    paint, labels, placed, fingers = [], [], [], []
+    # Cells, gate bars, stubs and tracks
+    paint, labels, placed, fingers, routing = [], [], [], [], []
     for band in bands:
-        base = band.y0 + band.offset
-        for cell in band.cells:
-            cell.y = base
+        base_y = band.y0 + band.offset
+        for cell in band.cells + band.images:
+            cell.y = base_y
             placed.append(cell)
             pads = cell.shape.pads
             for index, (owner, pad) in enumerate(zip(cell.owners, pads)):
-                fingers.append(Finger(owner, cell.x + pad.cx, base + cell.shape.height // 2, cell.shape.variant.w,
-                                      finger_diffusion(cell.shape, index).moved(cell.x, base)))
+                fingers.append(Finger(owner, cell.x + pad.cx, base_y + cell.shape.height // 2, cell.shape.variant.w,
+                                      finger_diffusion(cell.shape, index).moved(cell.x, base_y)))
             if not cell.direct and not cell.butted:
-                paint.append(("metal1", Box(cell.via - r.VIA1 // 2 - r.VIA1_METAL, base + pads[0].y0,
-                                            cell.x + pads[-1].x1, base + pads[0].y1)))
-        route_band(band, paint)
+                if cell.flipped:
+                    x0, x1 = cell.x + pads[0].x0, cell.via + r.VIA1 // 2 + r.VIA1_METAL
+                else:
+                    x0, x1 = cell.via - r.VIA1 // 2 - r.VIA1_METAL, cell.x + pads[-1].x1
+                paint.append(("metal1", Box(x0, base_y + pads[0].y0, x1, base_y + pads[0].y1)))
+        route_band(band, paint, routing)
 
-    # Risers, with the port labels at their outer ends and the probe labels at their tops
+    # Risers, port labels and probe labels
+    pair_ys = [band.track_y(wire) for band in pair for wire in band.tracks]
     probes = {}
-    for net, (column, span) in sorted(risers.items()):
-        ys = [band.track_y(net) for band in bands if net in band.tracks]
-        low = 0 if span[0] == -TOP else min(ys) - r.TRACK // 2
-        high = height if span[1] == TOP else max(ys) + r.TRACK // 2
-        paint.append(("metal4", Box(column - r.RISER // 2, low, column + r.RISER // 2, high)))
-        paint += [("via3", square(column, track, r.VIA3)) for track in ys]
-        if net in circuit.ports:
-            end = low if span[0] == -TOP else high - r.RISER
-            labels.append((net, Box(column - r.RISER // 2, end, column + r.RISER // 2, end + r.RISER)))
-        elif net in PROBES:
-            probes[net] = Box(column - r.RISER // 2, high - r.RISER, column + r.RISER // 2, high)
+    for unit in units:
+        ends = []
+        for riser in unit.risers:
+            ys = [band.track_y(wire) for position, band in enumerate(bands) if riser.low <= position <= riser.high
+                  for wire in band.tracks if riser.attaches(wire)]
+            ends.append((0 if riser.low == -TOP else min(ys) - r.TRACK // 2,
+                         height if riser.high == TOP else max(ys) + r.TRACK // 2, ys))
+        # A riser and its image run over the same height, so that neither crosses more tracks
+        low, high = min(end[0] for end in ends), max(end[1] for end in ends)
+        if unit.low <= 0:
+            low, high = min(low, min(pair_ys) - r.TRACK // 2), max(high, max(pair_ys) + r.TRACK // 2)
+        for riser, (_, _, ys) in zip(unit.risers, ends):
+            column = riser.column
+            routing.append((riser.net, "metal4", Box(column - r.RISER // 2, low, column + r.RISER // 2, high)))
+            routing += [(riser.net, "via3", square(column, track, r.VIA3)) for track in ys]
+            if riser.label:
+                end = low if riser.low == -TOP else high - r.RISER
+                labels.append((riser.net, Box(column - r.RISER // 2, end, column + r.RISER // 2, end + r.RISER)))
+            own = riser.side in ("", mirror.sides.get(riser.net, "left"))
+            if riser.net in PROBES and own and riser.net not in probes:
+                end = high - r.RISER
+                probes[riser.net] = Box(column - r.RISER // 2, end, column + r.RISER // 2, end + r.RISER)
+    paint += [(layer, box) for _, layer, box in routing if layer in ("metal4", "via3")]
     for net in PROBES:
         if net not in probes:
             raise LayoutError(f"net {net} has no riser to carry its probe label")
 
     # Guard ring, taps and the n-well
-    taps = guard_ring(Box(0, 0, ring_right, ring_top), paint, plus.thick)
-    for band in bands[:pair_bands]:
-        taps.append(tie_to_ring(band.cells[0], r.RING, plus.thick, paint))
-        taps.append(tie_to_ring(band.cells[-1], inner_right, plus.thick, paint))
+    taps = guard_ring(Box(shift, 0, shift + ring_right, ring_top), paint, plus.thick)
+    for band in pair:
+        taps.append(tie_to_ring(band.cells[0], shift + r.RING, plus.thick, paint))
+        taps.append(tie_to_ring(band.cells[-1], shift + inner_right, plus.thick, paint))
     reach = guard_reach(taps, [finger.diffusion for finger in fingers if finger.owner in (plus.name, minus.name)])
     for band in bands:
-        if band.kind != "pair":
-            tap(band, band.right + r.RING, paint)
+        if band.kind in ("n", "p"):
+            tap(band, width, paint)
     # One n-well over each run of p rows
     for position, band in enumerate(bands):
         if band.kind != "p":
@@ -548,64 +778,232 @@ def draw(circuit, shapes, extra):
         below = bands[position - 1].kind == "p"
         above = position + 1 < len(bands) and bands[position + 1].kind == "p"
         paint.append(("nwell", Box(-r.WELL_OVER_TAP, band.y0 - (r.BAND_GAP if below else r.WELL_OVER_TAP),
-                                   band.right + r.RING + r.WELL_OVER_TAP,
-                                   band.top + (0 if above else r.WELL_OVER_DEVICE))))
-    width = max([right_edge] + [box.x1 for _, box in paint])
+                                   width + r.WELL_OVER_TAP, band.top + (0 if above else r.WELL_OVER_DEVICE))))
     labels.sort(key=lambda item: circuit.ports.index(item[0]))
-    return Layout(circuit.name, circuit.ports, placed, paint, labels, width, height, fingers, bands, taps, reach,
+    return Layout(circuit.name, circuit.ports, placed, paint, labels, max([width] + [box.x1 for _, box in paint]),
+                  height, fingers, bands, taps, reach, width // 2, routing, mirror.pairs(),
                   [(net, probes[net]) for net in PROBES])
+
+
+def place(bands, width, base, halves, ring_right, mirror, crossing, supplies, tap_column):
+    """Set every cell's x for a layout `width` wide, mirror the left halves and collect each band's pins.
+
+    Returns how far the pair and its ring move right to sit on the centre line."""
+    ground, supply = supplies
+    centre = width // 2
+    shift = (width - ring_right) // 2
+    for band in bands:
+        if band.kind == "pair":
+            delta = shift
+        elif band.mirrored:
+            delta = centre - halves[band.name]
+        else:
+            delta = (width - r.RING - band.right) // 2
+        for cell in band.cells:
+            x, via = base[cell.name]
+            cell.x, cell.via = x + delta, None if via is None else via + delta
+        if band.kind == "pair":
+            ring_column = shift + r.RING // 2
+            band.pins = [pin for cell in band.cells for pin in cell_pins(cell, band.offset)]
+            band.pins += [Pin(ground, ring_column, part="left"), Pin(ground, width - ring_column, part="right")]
+            continue
+        if band.kind == "cross":
+            continue
+        tap_net = ground if band.kind == "n" else supply
+        pins = [pin for cell in band.cells for pin in cell_pins(cell, band.offset)]
+        if band.mirrored:
+            for cell, image in zip(band.cells, band.images):
+                image.x = width - cell.x - cell.shape.width
+                image.via = None if cell.via is None else width - cell.via
+            pins += [Pin(mirror.net(pin.net), width - pin.x, pin.y, pin.along) for pin in pins]
+            for pin in pins:
+                if pin.net in crossing:
+                    pin.part = "left" if pin.x < centre else "right"
+        band.pins = [Pin(tap_net, tap_column, r.TAP_HEIGHT // 2), Pin(tap_net, width - tap_column, r.TAP_HEIGHT // 2)]
+        band.pins += pins
+    return shift
+
+
+def riser_units(bands, mirror, ports, supplies):
+    """Risers of every net that spans bands or is a port, grouped with their mirror images.
+
+    A net and its image take mirrored columns, a crossing net takes one riser for each leg, and a net that is its
+    own image takes the centre column or a mirrored pair."""
+    where = {}
+    for position, band in enumerate(bands):
+        for wire in band.wires:
+            where.setdefault(wire_net(wire), set()).add(position)
+    legs = {wire_net(wire) for band in bands for wire in band.wires if wire_part(wire) in SIDES}
+    crossing = {net for band in bands for pair in band.crossings for net in pair}
+    last_pair = max(position for position, band in enumerate(bands) if band.kind == "pair")
+    # Nets fed from the plain rows
+    driven, gated, plain = set(), set(), set()
+    for band in bands:
+        for cell in band.cells + band.images:
+            if band.mirrored:
+                gated.update(cell.gates)
+            if band.mirrored or band.kind == "pair":
+                driven.update(cell.strips)
+            elif band.kind in ("n", "p"):
+                plain.update(cell.strips)
+    fed = (gated & plain) - driven - set(supplies)
+    units, done = [], set()
+    for net in sorted(where):
+        other = mirror.net(net)
+        if net in done:
+            continue
+        done |= {net, other}
+        if not any(len(where.get(name, ())) > 1 or name in ports or name in legs for name in (net, other)):
+            continue
+        if other != net:
+            one, two = (net, other) if mirror.sides.get(net, "left") == "left" else (other, net)
+            units.append(Unit("pair", [Riser(one, "left"), Riser(two, "right")]))
+            if net in crossing:
+                units.append(Unit("pair", [Riser(two, "left"), Riser(one, "right")]))
+        elif net in legs:
+            units.append(Unit("self", [Riser(net, "left"), Riser(net, "right")], quiet=net in supplies))
+        else:
+            units.append(Unit("self", [Riser(net)], fed=net in fed, quiet=net in supplies))
+
+    for unit in units:
+        for riser in unit.risers:
+            found = [position for position, band in enumerate(bands) if any(map(riser.attaches, band.wires))]
+            riser.low, riser.high = min(found), max(found)
+            names = {riser.net, mirror.net(riser.net)}
+            own = unit.kind != "pair" or mirror.sides.get(riser.net) == riser.side
+            if names & set(ports) and own:
+                if all(bands[position].kind == "pair" for position in where[riser.net]):
+                    riser.low = -TOP
+                else:
+                    riser.high = TOP
+                riser.label = riser.net in ports and (unit.kind == "pair" or riser.side != "right")
+        unit.low = min(riser.low for riser in unit.risers)
+        unit.high = max(riser.high for riser in unit.risers)
+        # A riser through the pair runs its whole height, so that the half turn maps it onto its image
+        if unit.low <= last_pair:
+            unit.low, unit.high = min(unit.low, 0), max(unit.high, last_pair)
+        for riser in unit.risers:
+            riser.low, riser.high = unit.low, unit.high
+    return units, where
+
+
+def assign_columns(units, bands, width):
+    """Give each unit metal4 columns where its tracks grow least; units in separate bands may share a column.
+
+    Columns lie at whole riser pitches from the centre line. Returns False when some unit finds no room."""
+    centre = width // 2
+    limit = (centre - r.RISER // 2) // r.RISER_PITCH
+    reach = {}
+    for position, band in enumerate(bands):
+        for pin in band.pins:
+            low, high = reach.get((pin.wire, position), (pin.x, pin.x))
+            reach[pin.wire, position] = (min(low, pin.x), max(high, pin.x))
+    taken = {}
+
+    def column(slot):
+        return centre + slot * r.RISER_PITCH
+
+    def free(slot, unit):
+        return all(high < unit.low or low > unit.high for low, high in taken.get(slot, []))
+
+    def growth(riser, x):
+        return sum(max(0, low - x) + max(0, x - high) for (wire, position), (low, high) in reach.items()
+                   if riser.low <= position <= riser.high and riser.attaches(wire))
+
+    def crowding(slot, unit):
+        """Bands over which the columns either side of `slot` already carry a riser."""
+        low, high = max(unit.low, 0), min(unit.high, len(bands) - 1)
+        return sum(max(0, min(high, other_high) - max(low, other_low) + 1)
+                   for side in (slot - 1, slot + 1) for other_low, other_high in taken.get(side, []))
+
+    def middle(riser):
+        xs = sorted(pin.x for position, band in enumerate(bands) if riser.low <= position <= riser.high
+                    for pin in band.pins if riser.attaches(pin.wire))
+        return xs[len(xs) // 2] if xs else centre
+
+    # The fed clock takes the centre line first, then short nets take the columns nearest their pins, and the
+    # supplies, whose tracks run the full width, take what is left
+    for unit in sorted(units, key=lambda u: (not u.fed, u.quiet, u.high - u.low, u.risers[0].net, u.risers[0].side)):
+        options = []
+        if len(unit.risers) == 1:
+            single = unit.risers[0]
+            if free(0, unit):
+                options.append(((growth(single, centre) + CROWDING * crowding(0, unit), 1, 0), [(single, 0)]))
+            if unit.fed and options:
+                unit.risers = [single]
+                single.column = centre
+                taken.setdefault(0, []).append((unit.low, unit.high))
+                continue
+            one, two = (Riser(single.net, side, None, single.low, single.high, single.label and side == "left")
+                        for side in SIDES)
+        else:
+            one, two = unit.risers
+        for s in range(-limit, 0):
+            if free(s, unit) and free(-s, unit):
+                cost = growth(one, column(s)) + growth(two, column(-s)) + CROWDING * crowding(s, unit)
+                options.append(((cost, 2, abs(column(s) - middle(one))), [(one, s), (two, -s)]))
+        if not options:
+            return False
+        _, chosen = min(options, key=lambda option: option[0])
+        unit.risers = [riser for riser, _ in chosen]
+        for riser, slot in chosen:
+            riser.column = column(slot)
+            taken.setdefault(slot, []).append((unit.low, unit.high))
+    return True
 
 
 def square(x, y, size):
     return Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
 
-def assign_risers(spans, bands, right_edge):
-    """Give each net a metal4 column where its tracks grow least; nets in separate bands may share one."""
-    slots = {r.RISER // 2 + index * r.RISER_PITCH: [] for index in range(max(1, right_edge // r.RISER_PITCH))}
-    reach = {}
-    for position, band in enumerate(bands):
-        for pin in band.pins:
-            low, high = reach.get((pin.net, position), (pin.x, pin.x))
-            reach[pin.net, position] = (min(low, pin.x), max(high, pin.x))
-
-    def growth(net, x):
-        return sum(max(0, low - x) + max(0, x - high) for (name, _), (low, high) in reach.items() if name == net)
-
-    middle = {net: sorted(pin.x for band in bands for pin in band.pins if pin.net == net) for net in spans}
-    middle = {net: xs[len(xs) // 2] for net, xs in middle.items()}
-    chosen = {}
-    for net in sorted(spans, key=lambda n: (spans[n][0] - spans[n][1], n)):
-        low, high = spans[net]
-        free = [slot for slot, users in slots.items()
-                if all(other_high < low or other_low > high for other_low, other_high in users)]
-        if not free:
-            free = [max(slots) + r.RISER_PITCH]
-            slots[free[0]] = []
-        slot = min(free, key=lambda s: (growth(net, s), abs(s - middle[net]), s))
-        slots[slot].append((low, high))
-        chosen[net] = (slot, (low, high))
-    return chosen
+def image_wire(wire, mirror):
+    part = wire_part(wire)
+    part = {"left": "right", "right": "left"}.get(part, part)
+    net = mirror.net(wire_net(wire))
+    return f"{net}:{part}" if part else net
 
 
-def pack_tracks(band, risers):
-    """Left-edge packing: nets whose spans stay apart share a track."""
-    columns = {}
+def gather(band, columns):
+    """Every wire's pin and riser columns in one band."""
+    found = {}
     for pin in band.pins:
-        columns.setdefault(pin.net, []).append(pin.x)
-    for net, (column, _) in risers.items():
-        if net in columns:
-            columns[net].append(column)
-    shortest = int(r.METAL3_AREA / (r.TRACK * r.STEP) / r.STEP) + 1
+        found.setdefault(pin.wire, []).append(pin.x)
+    for wire, xs in columns.items():
+        found.setdefault(wire, []).extend(xs)
+    return found
+
+
+def wire_interval(xs, toward=0):
+    """A track's extent over its columns, lengthened to the metal3 area rule away from the centre line."""
+    low, high = min(xs) - r.TRACK_END, max(xs) + r.TRACK_END
+    short = int(r.METAL3_AREA / (r.TRACK * r.STEP) / r.STEP) + 1 - (high - low)
+    if short > 0:
+        if toward < 0:
+            low -= short
+        elif toward > 0:
+            high += short
+        else:
+            low, high = low - (short + 1) // 2, high + (short + 1) // 2
+    return low, high
+
+
+def apart(one, other):
+    return one[1] + r.METAL3_SPACE <= other[0] or other[1] + r.METAL3_SPACE <= one[0]
+
+
+def pack_tracks(band, columns, width=None):
+    """Left-edge packing: nets whose spans stay apart share a track.
+
+    Given the layout's `width`, each span is widened to its mirror image, so that a track crosses a riser and its
+    image alike."""
     intervals = []
-    for net, xs in columns.items():
-        low, high = min(xs) - r.TRACK_END, max(xs) + r.TRACK_END
-        if high - low < shortest:
-            grow = (shortest - (high - low) + 1) // 2
-            low, high = low - grow, high + grow
-        intervals.append((low, high, net))
+    for wire, xs in gather(band, columns).items():
+        low, high = wire_interval(xs)
+        if width is not None:
+            low, high = min(low, width - high), max(high, width - low)
+        intervals.append((low, high, wire))
     ends = []
-    for low, high, net in sorted(intervals):
+    for low, high, wire in sorted(intervals):
         for row, end in enumerate(ends):
             if end + r.METAL3_SPACE <= low:
                 ends[row] = high
@@ -613,29 +1011,99 @@ def pack_tracks(band, risers):
         else:
             row = len(ends)
             ends.append(high)
-        band.tracks[net] = row
-        band.spans[net] = (low, high)
+        band.tracks[wire] = row
+        band.spans[wire] = (low, high)
     band.count = len(ends)
 
 
-def route_band(band, paint):
-    for net, (low, high) in band.spans.items():
-        y = band.track_y(net)
-        paint.append(("metal3", Box(low, y - r.TRACK // 2, high, y + r.TRACK // 2)))
+def pack_mirrored(band, mirror):
+    """Left-edge packing in which a wire and its mirror image share a track."""
+    intervals = {}
+    for wire, xs in gather(band, band.columns).items():
+        part = wire_part(wire)
+        side = part if part in SIDES else mirror.sides.get(wire_net(wire))
+        intervals[wire] = wire_interval(xs, {"left": -1, "right": 1}.get(side, 0))
+    rows = []
+    for wire in sorted(intervals, key=lambda w: (intervals[w], w)):
+        if wire in band.tracks:
+            continue
+        image = image_wire(wire, mirror)
+        if image not in intervals:
+            raise LayoutError(f"{band.name}: {wire} has no mirror image {image}")
+        spans = sorted({intervals[wire], intervals[image]})
+        if len(spans) == 2 and not apart(*spans):
+            raise LayoutError(f"{band.name}: {wire} and its image {image} meet at the centre line")
+        for row, taken in enumerate(rows):
+            if all(apart(span, other) for span in spans for other in taken):
+                break
+        else:
+            row = len(rows)
+            rows.append([])
+        rows[row] += spans
+        for one in (wire, image):
+            band.tracks[one] = row
+            band.spans[one] = intervals[one]
+    band.count = len(rows)
+
+
+def pack_pair(upper, lower, mirror):
+    """Pack the pair's lower row and give the upper row the same tracks turned through a half turn.
+
+    The rows are ABBA over BAAB, so a half turn about the array's centre maps each side onto the other, and a
+    wire of the upper row takes the track that its image has in the lower row."""
+    pack_tracks(lower, lower.columns)
+    rows = {}
+    for wire, xs in gather(upper, upper.columns).items():
+        image = image_wire(wire, mirror)
+        if image not in lower.tracks:
+            raise LayoutError(f"{upper.name}: {wire} has no image {image} in {lower.name}")
+        upper.tracks[wire] = lower.tracks[image]
+        upper.spans[wire] = wire_interval(xs)
+        rows.setdefault(upper.tracks[wire], []).append(upper.spans[wire])
+    if any(not apart(one, other) for spans in rows.values() for index, one in enumerate(spans)
+           for other in spans[index + 1:]):
+        raise LayoutError(f"{upper.name} cannot take the tracks of {lower.name} turned through a half turn")
+    upper.count = lower.count
+
+
+def pack_crossing(band):
+    """Each crossing net and its image on adjacent tracks, with a shield track below and above each pair."""
+    order = []
+    for index, pair in enumerate(band.crossings):
+        order += [f"{band.shield}:shield{index}", *pair]
+    order.append(f"{band.shield}:shield{len(band.crossings)}")
+    reach = [x for pair in band.crossings for wire in pair for x in band.columns.get(wire, [])]
+    for row, wire in enumerate(order):
+        xs = band.columns.get(wire)
+        if not xs:
+            raise LayoutError(f"{band.name}: no riser reaches {wire}")
+        band.tracks[wire] = row
+        band.spans[wire] = wire_interval(xs + reach if wire_part(wire).startswith("shield") else xs)
+    band.count = len(order)
+
+
+def route_band(band, paint, routing=None):
+    drawn = []
+    for wire, (low, high) in band.spans.items():
+        y = band.track_y(wire)
+        drawn.append((wire_net(wire), "metal3", Box(low, y - r.TRACK // 2, high, y + r.TRACK // 2)))
     for pin in band.pins:
-        track = band.track_y(pin.net)
+        track = band.track_y(pin.wire)
         via = track if pin.y is None else band.y0 + pin.y
         low = min(via - r.VIA1 // 2 - r.VIA1_METAL, track - r.VIA2 // 2 - r.VIA2_METAL2)
         high = max(via + r.VIA1 // 2 + r.VIA1_METAL, track + r.VIA2 // 2 + r.VIA2_METAL2)
-        paint.append(("metal2", Box(pin.x - r.STUB // 2, low, pin.x + r.STUB // 2, high)))
+        drawn.append((pin.net, "metal2", Box(pin.x - r.STUB // 2, low, pin.x + r.STUB // 2, high)))
         # Metal1 must pass the whole via on two opposite sides
         half, long = r.VIA1 // 2, r.VIA1 // 2 + r.VIA1_METAL
         if pin.along == "y":
-            paint.append(("metal1", Box(pin.x - half, via - long, pin.x + half, via + long)))
+            drawn.append((pin.net, "metal1", Box(pin.x - half, via - long, pin.x + half, via + long)))
         else:
-            paint.append(("metal1", Box(pin.x - long, via - half, pin.x + long, via + half)))
-        paint.append(("via1", square(pin.x, via, r.VIA1)))
-        paint.append(("via2", square(pin.x, track, r.VIA2)))
+            drawn.append((pin.net, "metal1", Box(pin.x - long, via - half, pin.x + long, via + half)))
+        drawn.append((pin.net, "via1", square(pin.x, via, r.VIA1)))
+        drawn.append((pin.net, "via2", square(pin.x, track, r.VIA2)))
+    paint += [(layer, box) for _, layer, box in drawn]
+    if routing is not None:
+        routing += drawn
 
 
 def ring_sides(outer, width, inset=0):

@@ -23,6 +23,8 @@ def script(layout, gds):
     for cell in layout.cells:
         origin = f"box {text(cell.x)} {text(cell.y)} {text(cell.x)} {text(cell.y)}"
         lines += [origin, cell.shape.variant.gencell().format(name=cell.name)]
+        if cell.upside:
+            lines += [f"select cell {cell.name}", "upsidedown"]
     # Dummies butted against the ring go flat, so that Magic derives the junction's implants in one cell
     flat = [cell.name for cell in layout.cells if cell.butted]
     if flat:
