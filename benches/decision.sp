@@ -6,7 +6,7 @@
 * Cycle k evaluates from the source's 50 percent crossing mk for ek, then resets for one phase.
 * The pattern input vk of cycle k is a differential voltage. The defaults are the single
 * stretched cycle of the trip-point search and the tau steps.
-.param phase=781.25p edge=20p m1=100p rin=1m
+.param phase=781.25p edge=20p m1=100p rin=1
 .param e1=10n e2=781.25p e3=781.25p e4=781.25p e5=781.25p e6=781.25p e7=781.25p e8=781.25p
 .param v1=0 v2=0 v3=0 v4=0 v5=0 v6=0 v7=0 v8=0
 .param m2={m1+e1+phase} m3={m2+e2+phase} m4={m3+e3+phase} m5={m4+e4+phase}
@@ -43,6 +43,9 @@ vtrim difference pattern dc 0
 vcommon common 0 0.6
 esourcep sourcep common difference 0 0.5
 esourcen sourcen common difference 0 -0.5
+* The inputs see 1 ohm outside the kickback run. Against the pin's 100 fF a milliohm made a pole so
+* fast that ngspice's time step collapsed at the start of some runs. Scaled from the kickback run,
+* 1 ohm keeps the pins within about 0.3 mV of their sources at the clock edges, a tenth of it differential.
 rinp sourcep inp {rin}
 rinn sourcen inn {rin}
 
