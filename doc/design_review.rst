@@ -4,7 +4,7 @@ Design review of the comparator plan
 The design
 ----------
 
-``sar_comparator`` is a StrongARM latch with a native input pair, its own clock buffer, two claims, an SR output stage and a valid flag, sized today by a hand-picked first cut. The plan around it has the device tables, an equation sizer, the ``decision``, ``noise`` and ``offset`` benches, the layout and sign-off. This page keeps our own account of what the reviews of that plan found, what the design does about each finding, and which test or run covers it. So far the schematic netlist with its tests and the study of the valid flag are the only parts of that coverage that exist. For everything else the table names the later step that will cover it, and the matching rows stay on ``signoff/pending`` until then.
+``sar_comparator`` is a StrongARM latch with a native input pair, its own clock buffer, two claims, an SR output stage and a valid flag, sized today by a hand-picked first cut. The plan around it has the device tables, an equation sizer, the ``decision``, ``noise`` and ``offset`` benches, the layout and sign-off. This page keeps our own account of what the reviews of that plan found, what the design does about each finding, and which test or run covers it. So far the schematic netlist with its tests, the study of the valid flag and the ``decision`` bench are the parts of that coverage that exist. For everything else the table names the later step that will cover it, and the matching rows stay on ``signoff/pending`` until then.
 
 Faults of the design review
 ---------------------------
@@ -24,12 +24,12 @@ The first review found nine faults. The number of each row is the section of "De
      - A 1 mV decision after a full-scale decision of the other sign. The SR stage moves its two outputs one gate delay apart, so both sit on one side of half supply for tens of picoseconds at tt and about 100 ps at ss -40 C and 1.14 V, while a valid taken from the latch alone is already high.
      - ``valid_flag`` fails at every corner and supply.
      - Valid is (claim P and ``outp`` and not ``outn``) or (claim N and ``outn`` and not ``outp``), with the claims from this phase's latch nodes and the outputs sensed at the loaded pins. It is built in ``sar_comparator_valid`` of the schematic netlist.
-     - Not built yet. The ``decision`` bench will hold ``valid_overlap_ps`` at every corner and supply, including the flip after an opposite decision, and the planted fault ``valid_from_claims`` must then fail ``valid_flag``. Both belong to the decision bench issue.
+     - The ``decision`` bench measures ``valid_overlap_ps`` at all 33 points on the extracted netlist, over the tau, history and 640 MHz sequence runs, which include the flip after an opposite decision (*Decision bench* in ``doc/``). The planted fault ``valid_from_claims`` is aimed at the own row ``valid_flag_stale``. Both valid rows fail on the first cut at 640 MHz, because its reset does not finish within the phase, so the fault cannot be shown yet and stays on ``signoff/pending``.
    * - 2, tau and the trip point cannot resolve in 781 ps
      - At the sizer's target of 480 ps at 1 mV and a tau of 64 ps, the 10 uV step only just finishes inside the phase and the 1 uV step after the clock has fallen. The bisection cannot place the trip point closer than about 6 uV, and one failed measure voids the run with its delay, energy and valid figures at ss_m40 and sf_m40.
      - The decision rows are void at the cold slow corners.
      - The bisection and the tau steps run with a 10 ns evaluate phase and the bisection resolves to 0.1 uV. An unresolved step is a failure. Delay, energy, valid and kickback keep the 640 MHz clock.
-     - Not built yet. The ``decision`` bench must print tau from four resolved steps at ss_m40 and 1.14 V, and a unit test must check the slope fit on synthetic delays with a known tau and on a garbled input. Both belong to the decision bench issue.
+     - The ``decision`` bench bisects in a 10 ns evaluate phase to 0.1 uV and fits tau over four steps a side, and ``tests/test_decision.py`` checks the fit on made-up delays of known tau, a bracket just wider than 0.1 uV, a step that does not resolve, and garbled or missing files. On the first cut at ss_m40 the steps near the trip point do not resolve within 10 ns, so ``tau_ps`` is reported as failed there.
    * - 3, the energy model misses the native pair's charge
      - The gate charge of a native input device differs by about 26 fC between reset and the end of evaluation, and the supply replaces it every cycle, about 62 fJ for the pair at 1.2 V. A model of node capacitance times VDD squared misses most of it.
      - ``energy`` fails, or the sizer finds no feasible size.
@@ -44,12 +44,12 @@ The first review found nine faults. The number of each row is the section of "De
      - The faults ran their rows at every corner after a rebuild and re-extraction, and the noise bench at 400 cycles cost about 110 s a run. The total came to 70 to 78 minutes on 2 cores.
      - CI runs past 60 minutes on 2 cores.
      - Per-run budgets for ``decision``, ``noise`` and ``offset``, one ngspice run for all table sweeps of a corner, the tail fault on the cold slow corners alone through ``delay_1mv_cold``, and a rebuild of this cell only for a sizes-file fault.
-     - Partly. ``delay_1mv_cold`` is in the locked specification and ``.ci/run`` prints its wall time. Each bench's issue must measure one run on the extracted netlist and record its time, starting with the decision bench issue.
+     - Partly. ``delay_1mv_cold`` is in the locked specification and ``.ci/run`` prints its wall time. The CPU time of one ``decision`` run on the extracted netlist is recorded in *Decision bench* in ``doc/``, and it is well over the 20 s budget, so the row ``snelatch:decision_run_cost`` stays on ``signoff/pending``.
    * - 6, the clock buffer is missing from the delay model
      - At ss and sf -40 C and 1.14 V a ``pfet_01v8`` last stage of 2 to 6 um takes 110 to 330 ps to drive the tail and reset gates, so a point predicted at 480 ps lands at 590 to 810 ps.
      - ``delay_1mv`` fails at the cold slow corners, and so does acceptance.
      - The clock buffer is part of the delay model and of the search, and its last stage may use lvt devices, as the first cut's ``pfet_01v8_lvt`` does.
-     - Not built yet. ``make acceptance`` at ss -40 C and 1.14 V, from the sizer and acceptance work, and ``delay_1mv_cold`` in the ``decision`` bench.
+     - Partly. ``delay_1mv_cold`` is measured by the ``decision`` bench, whose clock comes from an ideal source through 500 ohm, so the buffer's delay is in every figure. ``make acceptance`` at ss -40 C and 1.14 V comes with the sizer.
    * - 7, integration uses the wrong node
      - The integration gain builds on P and Q, the pair's drains, and X and Y must then fall by a PMOS threshold with the capacitance of both. With 32 uA a side at ss -40 C, regeneration starts near 590 ps instead of 150 ps.
      - ``delay_1mv`` fails at ss -40 C, and so does acceptance.
@@ -80,9 +80,49 @@ A second review of the plan looked again at the valid flag and found two cases t
      - status
    * - 1, valid on the previous decision while the latch is metastable
      - The last decision was P, so ``outp`` is high and ``outn`` low. The next input is a few microvolts, so ``x`` and ``y`` fall together to the metastable level. With plain inverters as claims, both claims rise once that level is below their threshold, so claim P and ``outp`` and not ``outn`` are all true and ``valid`` goes high until the SR stage moves. If the metastable level lies between the two claim thresholds, only claim P rises and ``valid`` stays high for as long as the latch is undecided. The design now forms each claim through a mutual-exclusion filter. Claim P's inverter on ``x`` takes its PMOS source from ``y``, and claim N's the other way round, so a claim rises only once one latch node is a PMOS threshold below the other.
-     - Fixed in the circuit (``sar_comparator_claims``, whose wiring ``tests/test_netlist.py`` checks) and shown on the schematic by ``studies/valid_metastable``. With the filtered claims, both claims stayed within 2 mV of ground while the latch was undecided for about 2 ns, and ``valid`` spent 0 ps above half supply over that time. With plain inverters in their place, the claims reached 1.1 V and ``valid`` peaked at 1.2 V and spent 278 to 346 ps above half supply while undecided. The row that guards the case comes with the ``decision`` bench.
+     - Fixed in the circuit (``sar_comparator_claims``, whose wiring ``tests/test_netlist.py`` checks) and shown on the schematic by ``studies/valid_metastable``. With the filtered claims, both claims stayed within 2 mV of ground while the latch was undecided for about 2 ns, and ``valid`` spent 0 ps above half supply over that time. With plain inverters in their place, the claims reached 1.1 V and ``valid`` peaked at 1.2 V and spent 278 to 346 ps above half supply while undecided. The own row ``valid_flag_metastable`` now guards the case at all 33 points on the extracted netlist, and it fails on the first cut at 640 MHz, where the unfinished reset leaves the previous decision on the latch.
    * - 2, the valid row passes a flag that shows the previous decision as the new one
      - ``valid_overlap_ps`` only counts time with both outputs on the same side of half supply. A ``valid`` that rises before the outputs swap, while they still show the previous decision, is not counted. In the study's plain-inverter run that ends in N, 60 ps of the 476 ps with ``valid`` high against the final decision had the outputs still showing P, and that row would miss them.
-     - Not built yet. The ``decision`` bench must add a project row with a limit of 0 ps for time with ``valid`` high while the outputs differ from the phase's final decision, run at 1 mV and at microvolt inputs after either previous decision.
+     - Built as the own row ``valid_flag_stale`` (``decision.valid_stale_ps``, 0 ps) over the 1 mV runs and the 1 uV cycles after either previous decision. The metastable case has its own row ``valid_flag_metastable``. Both are measured at all 33 points and both fail on the first cut, whose reset does not finish within a 640 MHz phase.
 
 The study's figures come from a 3 ns evaluate phase after a 2 ns reset, at tt, 27 C and 1.20 V, and its README gives the command and the sizes it used. The same study shows that the first cut does not finish its reset within a 781 ps phase at that corner, so ``valid`` stays high through the reset phase and the latch starts the next phase leaning towards the previous decision. That is a matter for the sizing of the reset devices and the clock buffer.
+
+Review of the speed changes
+---------------------------
+
+After the first cut missed the delay row at 640 MHz, the plan changed its clock drive, its energy count, the valid definition and the sizer's fallback, and "Design review of the architecture" records five findings of its review of those changes. The number of each row is the section there that describes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 14 24 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - 10, an infeasible sizing stops the build
+     - At ss -40 C and 1.14 V the best stage times seen add to at least 665 ps, so with a 20 percent margin no size is feasible. A sizer that exits with an error leaves the generator and the layout without a sizes file, and ``make`` and CI stop on every landing.
+     - Every build stops once the sizer exists.
+     - The sizer writes the point with the smallest worst violation relative to its limit, names each infeasible row with its prediction, and the build goes on with those rows pending.
+     - Open. The sizer does not exist yet (``snelatch:sizer``), and its test with an infeasible specification comes with it.
+   * - 11, a delay longer than a phase has no value at 640 MHz
+     - With a chain of 801 ps at tt 27 C and 1.20 V the evaluate phase ends first, the reset pulls the latch back, the SR stage keeps the old decision and the output never crosses, so ``delay_ps`` is missing.
+     - Neither the pending row's best figure nor acceptance can be given.
+     - The history cycles run at 640 MHz with their real resets, and the measured 1 mV phase is stretched to 10 ns, so the delay is always a number. ``residue_mv`` gives what the reset left.
+     - The history runs of the ``decision`` bench, and ``test_delay_past_a_phase_is_reported`` in ``tests/test_decision.py``, where a made-up decision at 1200 ps reports its delay.
+   * - 12, the clock source's net charge is zero
+     - A 10 fF pin at 1.20 V takes 12 fC on the rising edge and gives it back on the falling one, so charge times VDD counts nothing while the driver spends 14.4 fJ.
+     - About a tenth of the energy row goes uncounted.
+     - ``energy_fj`` adds the integral of the clock source's voltage times its current to VDD times the supply's charge.
+     - ``test_known_comparator`` in ``tests/test_decision.py`` checks the clock's part against a hand value, and *Second computation of tau and energy* in ``doc/`` compares it with the pin capacitance times VDD squared at tt 27 C, 1.20 V (18.1 fJ in the bench against 24.2 fJ by hand, with the 20 ps edges explaining the gap).
+   * - 13, a native claim filter leaks when hot
+     - ``nfet_03v3_nvt`` at L 0.9 um leaks 3.5 uA/um at ff 125 C and 4.8 uA/um at sf 125 C with its gate at 0 V, so a native filter that is off when cold can let a claim assert while both nodes fall together.
+     - ``valid`` shows the stale decision at the hot corners.
+     - A native device in logic must be ratioed against its hot leak. The first cut has no native device outside the input pair, so the case does not arise in it yet.
+     - The own rows ``valid_flag_stale`` and ``valid_flag_metastable`` at all 33 points, which any structure with natives in its logic must meet.
+   * - 14, the tail fault cannot be shown while its row is unmet
+     - The clean design misses ``delay_1mv_cold``, so a doubled tail cannot turn a passing item into a failing one.
+     - The fault is reported as not shown rather than caught.
+     - ``long_tail`` is planted (``tests/faults/long_tail.patch``) and its item stays on ``signoff/pending`` with that reason while ``delay_1mv_cold`` is unmet.
+     - Signoff's ``faults`` check and the pending list.
