@@ -212,7 +212,8 @@ def trip_point(steps, printed, vdd):
     if high - low > RESOLUTION * (1 + 1e-6):
         return None, f"the search stopped with a bracket of {(high - low) * 1e6:.4g} uV"
     trip = (low + high) / 2
-    if abs(trip - printed) > RESOLUTION / 100:
+    # ngspice echoes six significant digits, so the printed levels and trip agree only to that
+    if abs(trip - printed) > max(RESOLUTION / 100, abs(printed) * 1e-5):
         return None, f"the deck printed trip {printed:.6g} V where its own steps give {trip:.6g} V"
     return trip, None
 

@@ -64,6 +64,10 @@ bdone done 0 v=min(v(valid),abs(v(outp)-v(outn)))/v(vdd)
 barmed armed 0 v=v(done)*u(time-{m2})
 
 .control
+* Every run takes steps of at most 10 ps. On the schematic at tt that kept tau and energy within
+* 0.3 percent of 2 ps steps and the clock's part of the energy within 4 percent. The search and the
+* tau steps must also share their step limit, because on the extracted netlist at tt 27 C, 1.20 V
+* 20 ps steps put the trip point 72 uV away from where 10 ps steps put it.
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -86,7 +90,7 @@ let high = 0
 while tries < 4
   let level = -width
   alter vtrim dc = level
-  tran 1p 10.2n 0 20p
+  tran 1p 10.2n 0 10p
   let last = length(time) - 1
   let found = v(xdut.y)[last] - v(xdut.x)[last]
   let ended = time[last]
@@ -97,7 +101,7 @@ while tries < 4
   echo search $&level $side $ended
   let level = width
   alter vtrim dc = level
-  tran 1p 10.2n 0 20p
+  tran 1p 10.2n 0 10p
   let last = length(time) - 1
   let found = v(xdut.y)[last] - v(xdut.x)[last]
   let ended = time[last]
@@ -119,7 +123,7 @@ end
 while high - low > 0.1u
   let level = (low + high) / 2
   alter vtrim dc = level
-  tran 1p 10.2n 0 20p
+  tran 1p 10.2n 0 10p
   let last = length(time) - 1
   let found = v(xdut.y)[last] - v(xdut.x)[last]
   let ended = time[last]
@@ -139,8 +143,6 @@ echo trip $&trip
 
 * tau steps
 * Each run stops once valid and the output difference have both passed 90 percent of the supply.
-* The timed runs take steps of at most 10 ps. On the schematic at tt that kept tau and energy within
-* 0.3 percent of 2 ps steps and the clock's part of the energy within 4 percent.
 delete all
 stop when v(done) > 0.9
 let index = 0

@@ -160,6 +160,12 @@ def test_search_that_is_not_monotonic():
     assert found is None and "monotonic" in note
 
 
+def test_search_printed_to_six_digits():
+    steps = [(-16e-3, -0.7, 7e-10), (16e-3, 0.7, 7e-10), (2.08575e-3, -0.7, 9e-10), (2.08581e-3, 0.7, 9e-10)]
+    trip, note = decision.trip_point(steps, 2.08578e-3, 1.2)
+    assert note is None and trip == pytest.approx(2.08578e-3)
+
+
 def test_search_that_disagrees_with_the_deck():
     found, note = decision.trip_point(bracket(3e-5, 0.1e-6)[0], 3.1e-5, 1.2)
     assert found is None and "printed" in note
