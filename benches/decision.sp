@@ -53,8 +53,9 @@ xdut clk inp inn outp outn valid vdd vss sar_comparator
 cloadp outp 0 10f
 cloadn outn 0 10f
 
-* The SR stage would otherwise start from its balanced operating point and resolve at a random moment
-.ic v(outp)=0 v(outn)={vdd}
+* The SR stage would otherwise start from its balanced operating point and resolve at a random moment.
+* A nodeset rather than .ic, because releasing an .ic at the start collapsed the time step at some points.
+.nodeset v(outp)=0 v(outn)={vdd}
 
 * stop conditions, as fractions of the supply
 * split is how far apart the latch nodes are. done is the smaller of valid and the output

@@ -13,7 +13,7 @@ The inputs are ideal sources about a 0.6 V common mode, except in the kickback r
 Runs
 ----
 
-One ngspice process makes all the runs of a point, so the models are loaded once. Every run takes time steps of at most 10 ps. The search and the tau steps must share that limit, because near the trip point the decision depends on the simulator's steps: on the extracted netlist at tt 27 C and 1.20 V, 20 ps steps put the trip point 72 uV away from where 10 ps steps put it, which made the 10 uV tau step decide the wrong way. Each run starts from the operating point with the clock at rest, with the SR stage set to the negative decision by ``.ic``, because from its balanced point it resolves at a moment that depends on rounding.
+One ngspice process makes all the runs of a point, so the models are loaded once. Every run takes time steps of at most 10 ps. The search and the tau steps must share that limit, because near the trip point the decision depends on the simulator's steps: on the extracted netlist at tt 27 C and 1.20 V, 20 ps steps put the trip point 72 uV away from where 10 ps steps put it, which made the 10 uV tau step decide the wrong way. Each run starts from the operating point with the clock at rest, with the SR stage led to the negative decision by ``.nodeset``, because from its balanced point it resolves at a moment that depends on rounding.
 
 .. list-table::
    :header-rows: 1
