@@ -76,3 +76,75 @@ Figures
 The valid times are measured on the waveforms as straight lines between the simulator's points, refined at every crossing of half supply, so a violation of a fraction of a picosecond still counts.
 
 A step that does not resolve, a wrong decision, or a full-scale decision that is not made within its phase before a history phase makes the figure that rests on it ``nan``, and the post script prints a ``note:`` line with the reason. Signoff then reports the row as failed with no value. A missing or garbled file, a missing column or a search with no trip line stops the post script with an error, so the point cannot pass. The post script has its own tests on made-up waveforms in ``tests/test_decision.py``.
+
+Results on the first cut
+------------------------
+
+The table gives the bench's figures at the 33 points of the binding rows, from the ``signoff run`` that ``.ci/run`` made on a clean clone of commit d607004. The first cut does not finish its reset within a 640 MHz phase at any point, so every stretched 1 mV phase starts with the latch still leaning towards the full-scale decision before it, and it decides the wrong way or not at all. The rows stay on ``signoff/pending`` until the structure of the speed study is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - figure
+     - limit
+     - best point
+     - worst point
+   * - ``delay_ps``
+     - 600 ps
+     - no value at any point
+     - no value at any point
+   * - ``tau_ps``
+     - 80 ps
+     - 95.4 ps, ff -40 C, 1.20 V
+     - 633 ps, ss -40 C, 1.17 V, and no value at ss -40 C, 1.14 V, where a search run did not resolve in 10 ns
+   * - ``energy_fj``
+     - 150 fJ
+     - 337 fJ, ss 125 C, 1.14 V
+     - 748 fJ, fs 125 C, 1.17 V
+   * - ``valid_overlap_ps``
+     - 0 ps
+     - 0 ps at 10 points
+     - 992 ps, sf -40 C, 1.17 V
+   * - ``valid_stale_ps``
+     - 0 ps
+     - 0 ps at 10 points
+     - 5058 ps, ff -40 C, 1.20 V
+   * - ``valid_metastable_ps``
+     - 0 ps
+     - 0 ps at 14 points
+     - 1259 ps, fs -40 C, 1.20 V
+   * - ``kickback_mv`` (stretch)
+     - 5 mV
+     - 120 mV, fs 125 C, 1.14 V
+     - 182 mV, sf -40 C, 1.20 V
+   * - ``residue_mv``
+     - recorded
+     - 138 mV, ff -40 C, 1.20 V
+     - 1096 mV, ss 125 C, 1.17 V
+   * - ``trip_mv``
+     - recorded
+     - 0.94 mV, fs 125 C, 1.14 V
+     - 2.51 mV, sf 125 C, 1.14 V
+
+The valid figures are 0 only where nothing decides within a phase, at the slow corners. At 1.05 V no point gives a delay either, with residues of 735 to 1019 mV.
+
+Run cost
+--------
+
+One run of the bench on the extracted netlist of the first cut takes far more than its budget of 20 s of CPU, so ``snelatch:decision_run_cost`` stays on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - CPU time
+   * - tt 27 C, 1.20 V
+     - 354 s user, 1.4 s system
+   * - ss -40 C, 1.14 V
+     - 360 s user, 1.5 s system
+
+Each figure is from ``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner CORNER --at vdd=VDD -j 1`` on commit 4414efe, while other runs shared the machine, and it includes about 6 s of extraction and 9 s of model loading. Most of the rest goes to the first cut itself. Its decisions near the trip point take up to several nanoseconds, its wrong or unfinished decisions let the stretched phases run to their end, and the extracted netlist has 2863 resistors, so each nanosecond costs more than ten times as much as on the schematic. The bench also pays about 2 s a run for the operating point under the nodeset, and it makes about 30 runs a point.
+
+The whole of ``.ci/run`` on a clean clone of commit d607004 took 17475 s of user CPU and 81 s of system CPU, and 3358 s of wall time on this 8-core machine (``/usr/bin/time bash .ci/run`` with an empty HOME). Of the wall time, the spec check took 1967 s for its 44 points and the faults check 1317 s. On 2 cores that CPU time alone is about 146 minutes, so ``snelatch:ci_budget`` stays on ``signoff/pending`` too.
+

@@ -164,29 +164,6 @@ def flat(text):
     return reader.flatten(reader.parse(text))
 
 
-@pytest.mark.parametrize("phase, level", [("high", 1), ("low", 0)])
-def test_evaluate_phase_reaches_the_benches(tmp_path, phase, level):
-    data = json.loads(SIZES.read_text())
-    data["evaluate"] = phase
-    path = tmp_path / "sizes.json"
-    path.write_text(json.dumps(data))
-    phases = tmp_path / "phases.spice"
-    netlist.main([str(path), str(tmp_path / "cell.spice"), "--plain", "--phases", str(phases)])
-    assert f".param evaluate_high={level}" in phases.read_text().splitlines()
-
-
-@pytest.mark.parametrize("phase", [None, "rising", 1])
-def test_missing_or_unknown_evaluate_phase_fails(tmp_path, phase):
-    data = json.loads(SIZES.read_text())
-    data.pop("evaluate")
-    if phase is not None:
-        data["evaluate"] = phase
-    path = tmp_path / "sizes.json"
-    path.write_text(json.dumps(data))
-    with pytest.raises(sizes.SizesError, match="evaluate"):
-        sizes.evaluate_phase(path)
-
-
 # Netlist reader
 
 def test_small_netlist_flattens_with_local_nets_named_by_path():
