@@ -11,6 +11,7 @@ import numpy as np
 RESOLUTION = 0.1e-6
 TAU_STEPS = 4
 SMALL_INPUT = 10e-6
+MICROVOLT_CYCLES = 2
 ONE_MILLIVOLT = 1e-3
 KICKBACK_SETTLING = 300e-12
 
@@ -176,7 +177,7 @@ def decided(waves, moment, vdd):
 
 
 def decision_time(waves, vdd, sign, start, stop):
-    """When the decided output and valid were both last up, or None with the reason."""
+    """When the decided output and valid were both last up before stop, the end of the evaluate phase, or None with the reason."""
     time, half = waves["time"], vdd / 2
     own = waves["outp" if sign > 0 else "outn"]
     if decided(waves, stop, vdd) != sign:
@@ -231,11 +232,11 @@ def tau_side(runs, trip, vdd, sign):
     """Tau of one side from its step runs, or None with the reason."""
     points = []
     for name, waves in runs:
-        start, _, stop = cycles(waves, vdd)[0]
+        start, end, _ = cycles(waves, vdd)[0]
         step = input_at(waves, start) - trip
         if step * sign <= 0:
             return None, f"{name} steps the wrong way from the trip point"
-        delay, reason = decision_time(waves, vdd, sign, start, stop)
+        delay, reason = decision_time(waves, vdd, sign, start, end)
         if reason:
             return None, f"{name} ({step * 1e6:+.4g} uV): {reason}"
         points.append((abs(step), delay))
@@ -247,13 +248,13 @@ def history_delay(waves, vdd, sign):
     found = cycles(waves, vdd)
     if len(found) < 2:
         return None, None, "the run ends before the 1 mV phase"
-    (first, first_end, _), (start, _, stop) = found[0], found[1]
+    (first, first_end, _), (start, end, _) = found[0], found[1]
     residue = abs(value_at(waves["time"], waves["x"], start) - value_at(waves["time"], waves["y"], start))
     if decided(waves, first_end, vdd) != -sign:
         return None, residue, "the full-scale decision before it was not made within its phase"
     if input_at(waves, start) * sign <= 0:
         return None, residue, "its input has the wrong sign"
-    delay, reason = decision_time(waves, vdd, sign, start, stop)
+    delay, reason = decision_time(waves, vdd, sign, start, end)
     return delay, residue, reason
 
 
@@ -302,11 +303,11 @@ def metastable(waves, vdd):
     def bad(s):
         return (s["valid"] > half) & (np.abs(s["split"]) < half)
 
-    total = 0.0
-    for start, _, stop in cycles(waves, vdd):
-        if abs(input_at(waves, start)) < SMALL_INPUT:
-            total += duration(waves["time"], signals, thresholds, bad, start, stop)
-    return total
+    # The last edge only ends the cycle before it, so it starts no cycle of its own
+    small = [(start, stop) for start, _, stop in cycles(waves, vdd)[:-1] if abs(input_at(waves, start)) < SMALL_INPUT]
+    if len(small) != MICROVOLT_CYCLES:
+        raise BenchError(f"sequence: {len(small)} cycles under {SMALL_INPUT * 1e6:g} uV where {MICROVOLT_CYCLES} are needed")
+    return sum(duration(waves["time"], signals, thresholds, bad, start, stop) for start, stop in small)
 
 
 def kickback(waves):

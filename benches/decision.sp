@@ -163,20 +163,23 @@ end
 
 * 1 mV decisions after a full-scale one of the opposite sign
 * Full scale is one supply, differential. The 1 mV phase is stretched, and the run stops once
-* valid and the outputs have decided in it.
+* valid and the outputs have decided in it. The stop is set after each reset, because reset
+* clears it.
 delete all
-stop when v(armed) > 0.9
 alterparam e1=781.25p
 alterparam e2=10n
 alterparam v1=-$full
 alterparam v2=1m
 reset
+stop when v(armed) > 0.9
 tran 1p 12n 0 10p
 wrdata history_plus v(source) v(difference) v(outp) v(outn) v(valid) v(xdut.x) v(xdut.y)
 destroy all
 alterparam v1=$full
 alterparam v2=-1m
 reset
+delete all
+stop when v(armed) > 0.9
 tran 1p 12n 0 10p
 wrdata history_minus v(source) v(difference) v(outp) v(outn) v(valid) v(xdut.x) v(xdut.y)
 destroy all

@@ -29,7 +29,7 @@ One ngspice process makes all the runs of a point, so the models are loaded once
      - one 10 ns evaluate phase at the trip point plus and minus 1 mV, 100 uV, 10 uV and 1 uV. Each run stops once ``valid`` and the output difference have passed 90 percent of the supply.
      - ``tau_ps``, the negative slope of delay against the logarithm of the step, worse side
    * - history
-     - a full-scale phase at 640 MHz, its 781 ps reset, then a 1 mV phase of the opposite sign stretched to 10 ns. One run for each sign.
+     - a full-scale phase at 640 MHz, its 781 ps reset, then a 1 mV phase of the opposite sign stretched to 10 ns. One run for each sign. Each run stops once ``valid`` and the output difference have passed 90 percent of the supply in the 1 mV phase.
      - ``delay_ps``, worse sign, and ``residue_mv``, the distance between ``x`` and ``y`` at the source's evaluate edge of the 1 mV phase
    * - sequence
      - eight cycles at 640 MHz: -FS, +1 mV, +FS, -1 mV, -FS, +1 uV, +FS, +1 uV, and the edge that ends the last
@@ -49,7 +49,7 @@ Figures
      - definition
      - row
    * - ``delay_ps``
-     - source edge to the later of the decided output's last rise through half supply and ``valid``'s last rise, in the stretched 1 mV phase, worse sign
+     - source edge to the later of the decided output's last rise through half supply and ``valid``'s last rise, in the stretched 1 mV phase, worse sign. The outputs and ``valid`` are read at the end of the evaluate phase, not after the reset that follows it.
      - ``delay_1mv``, ``delay_1mv_cold``, ``delay_1v05``
    * - ``tau_ps``
      - least-squares slope of that delay against ln(step) over the four steps of one side, worse side
@@ -74,6 +74,8 @@ Figures
      -
 
 The valid times are measured on the waveforms as straight lines between the simulator's points, refined at every crossing of half supply, so a violation of a fraction of a picosecond still counts.
+
+Note that ngspice's ``reset`` clears a ``stop when`` condition. The deck therefore sets the history runs' stop after each ``reset``. Until the speed study found this, the history runs went on to the end of their 12 ns, and a structure whose ``valid`` falls in every reset, as the valid flag must, lost its delay because the post script read ``valid`` after that reset. The first cut was not affected, because its ``valid`` stays high into the reset. The study's probes of the ``push_pull`` structure showed both, and ``test_history_run_that_goes_on_into_the_reset`` and ``test_history_runs_set_their_stop_after_each_reset`` in ``tests/test_decision.py`` cover them. The post script also stops when the sequence does not hold exactly two complete 1 uV cycles, so ``valid_metastable_ps`` cannot read 0 for want of them.
 
 A step that does not resolve, a wrong decision, or a full-scale decision that is not made within its phase before a history phase makes the figure that rests on it ``nan``, and the post script prints a ``note:`` line with the reason. Signoff then reports the row as failed with no value. A missing or garbled file, a missing column or a search with no trip line stops the post script with an error, so the point cannot pass. The post script has its own tests on made-up waveforms in ``tests/test_decision.py``.
 

@@ -35,6 +35,7 @@ class Comparator:
     stale_valid: float = 0.0
     metastable_valid: float = 0.0
     wrong_history: bool = False
+    history_runs_on: bool = False
     supply_current: dict = field(default_factory=lambda: {2: 100e-6, 4: 150e-6})
     pin_capacitance: float = 10e-15
     kick: float = 2e-3
@@ -163,6 +164,8 @@ def write_folder(folder, model):
             write_waves(folder / f"tau_{side}_{index}", time, signals, "tau")
         inputs = [-sign * model.vdd, sign * 1e-3]
         stop = FIRST + 781.25e-12 + PHASE + model.delay(sign * 1e-3) + 40e-12
+        if model.history_runs_on:
+            stop = FIRST + 781.25e-12 + PHASE + 10e-9 + 200e-12
         time, signals = waves(model, inputs, [781.25e-12, 10e-9], stop, "history", start_sign=-1)
         write_waves(folder / f"history_{side}", time, signals, "history")
     inputs = [-model.vdd, 1e-3, model.vdd, -1e-3, -model.vdd, 1e-6, model.vdd, 1e-6]

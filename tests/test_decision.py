@@ -125,6 +125,25 @@ def test_delay_just_over_the_row_is_printed_as_measured(tmp_path):
     assert figures["delay_ps"] == pytest.approx(601, abs=0.5)
 
 
+def test_history_run_that_goes_on_into_the_reset(tmp_path):
+    # valid falls in the reset after the stretched phase, and the delay is read before it
+    _, figures, notes = measured(tmp_path, history_runs_on=True)
+    assert notes == []
+    expected = (cases.Comparator().delay(1e-3) + cases.SETTLE + cases.RAMP / 2) * 1e12
+    assert figures["delay_ps"] == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("inputs", [[-1.2, 1e-3, 1.2, 1e-6], [1e-6, 1e-6, -1e-6, 1e-3]])
+def test_sequence_without_two_microvolt_cycles_fails(inputs):
+    model = cases.Comparator()
+    time, signals = cases.waves(model, inputs, [781.25e-12] * len(inputs), 4 * (781.25e-12 + cases.PHASE) + 200e-12,
+                                "sequence")
+    waves = {decision.COLUMNS.get(f"v({name})", name): values for name, values in signals.items()}
+    waves["time"] = time
+    with pytest.raises(decision.BenchError, match="cycles under 10 uV"):
+        decision.metastable(waves, model.vdd)
+
+
 def test_wrong_decision_voids_the_delay(tmp_path):
     _, figures, notes = measured(tmp_path, wrong_history=True)
     assert figures["delay_plus_ps"] is None and figures["delay_ps"] is None
@@ -247,6 +266,16 @@ def test_deck_stretches_the_measured_phase_and_keeps_the_sar_clock():
     assert re.search(r"(?m)^\.param e1=10n ", text)
     history = text.split("* 1 mV decisions after")[1].split("* the SAR's")[0]
     assert "alterparam e2=10n" in history and "alterparam e1=781.25p" in history
+
+
+def test_history_runs_set_their_stop_after_each_reset():
+    # ngspice's reset clears a stop condition, so one set before it never ends the run
+    history = DECK.read_text().split("* 1 mV decisions after")[1].split("* the SAR's")[0]
+    runs = history.split("tran ")[:-1]
+    assert len(runs) == 2
+    for run in runs:
+        after_reset = run.rsplit("\nreset\n", 1)
+        assert len(after_reset) == 2 and "stop when v(armed) > 0.9" in after_reset[1]
 
 
 def test_sequence_order():
