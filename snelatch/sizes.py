@@ -17,8 +17,31 @@ MINIMUM_FINGER_WIDTH = {
 }
 
 
+# Structure options, each with its first cut's value first
+OPTIONS = {
+    "clock": ("buffered", "direct"),
+    "reset": ("plain", "equalized"),
+    "chain": ("claims", "nor", "push_pull", "push_pull_isolated"),
+}
+
+
 class SizesError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Structure:
+    clock: str = OPTIONS["clock"][0]
+    reset: str = OPTIONS["reset"][0]
+    chain: str = OPTIONS["chain"][0]
+
+
+class Sizes(dict):
+    """Sizes by role, with the structure that the sizes file asks the generators for."""
+
+    def __init__(self, devices=(), structure=Structure()):
+        super().__init__(devices)
+        self.structure = structure
 
 
 @dataclass(frozen=True)
@@ -61,12 +84,22 @@ def evaluate_phase(path):
     return phase
 
 
+def structure(data, path):
+    chosen = {}
+    for key, values in OPTIONS.items():
+        value = data.get(key, values[0])
+        if value not in values:
+            raise SizesError(f"{path}: {key} must be one of {', '.join(values)}, not {value!r}")
+        chosen[key] = value
+    return Structure(**chosen)
+
+
 def load(path):
     path = Path(path)
     data = read(path)
     if data.get("topology") != "strongarm":
         raise SizesError(f"{path}: topology {data.get('topology')!r} has no generator yet")
-    sizes = {}
+    sizes = Sizes(structure=structure(data, path))
     for role, entry in data.get("devices", {}).items():
         try:
             size = Size(entry["model"], float(entry["w"]), float(entry["l"]), int(entry["nf"]))

@@ -20,16 +20,52 @@ def devices(text):
     return reader.flatten(reader.parse(text)).transistors
 
 
+# Roles that only the other structures use
+EXTRA_ROLES = {
+    **{role: {"model": "pfet_01v8_lvt", "w": 2, "l": 0.35, "nf": 1}
+       for role in ("equal_out", "equal_drain", "buffer_p", "second_p", "drive_p", "product_clock_p")},
+    **{role: {"model": "nfet_01v8_lvt", "w": 1, "l": 0.15, "nf": 1}
+       for role in ("set_n", "keep_n", "buffer_n", "second_n", "drive_n", "product_clock_n")},
+    "keep_p": {"model": "pfet_01v8_lvt", "w": 0.42, "l": 0.5, "nf": 1},
+}
+STRUCTURES = [dict(clock=clock, reset=reset, chain=chain) for clock in sizes.OPTIONS["clock"]
+              for reset in sizes.OPTIONS["reset"] for chain in sizes.OPTIONS["chain"]]
+
+
+def structure_sizes(tmp_path, without=(), **options):
+    data = json.loads(SIZES.read_text())
+    data.update(options)
+    data["devices"].update(EXTRA_ROLES)
+    for role in without:
+        del data["devices"][role]
+    path = tmp_path / "structure.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
 # Hdl21 and the plain templates
 
-def test_hdl21_and_plain_agree_device_by_device(first_cut):
+@pytest.mark.parametrize("options", STRUCTURES, ids=lambda options: "-".join(options.values()))
+def test_hdl21_and_plain_agree_device_by_device(tmp_path, options):
     # Import outright, so a venv without Hdl21 fails here rather than skipping
     import hdl21  # noqa: F401
 
-    from_hdl21 = devices(netlist.write(first_cut))
-    from_plain = devices(netlist.write(first_cut, plain=True))
-    assert len(from_hdl21) == 45
+    chosen = sizes.load(structure_sizes(tmp_path, **options))
+    from_hdl21 = devices(netlist.write(chosen))
+    from_plain = devices(netlist.write(chosen, plain=True))
+    count = ({"buffered": 4, "direct": 0}[options["clock"]] + {"plain": 11, "equalized": 13}[options["reset"]]
+             + {"claims": 30, "nor": 24, "push_pull": 36, "push_pull_isolated": 36}[options["chain"]])
+    assert len(from_hdl21) == count
     assert sorted(from_hdl21, key=lambda d: d.name) == sorted(from_plain, key=lambda d: d.name)
+
+
+def test_first_cut_keeps_its_clock_buffer_and_has_no_equalizer(first_cut):
+    assert first_cut.structure == sizes.Structure("buffered", "plain", "claims")
+    found = {d.name: d for d in devices(netlist.write(first_cut, plain=True))}
+    assert len(found) == 45
+    assert {"clock.first_n", "clock.first_p", "clock.last_n", "clock.last_p"} <= set(found)
+    assert found["latch.tail"].gate == "clki"
+    assert not [name for name in found if "equal" in name]
 
 
 def test_top_ports_in_order(first_cut):
@@ -51,6 +87,57 @@ def test_claim_pullups_are_sourced_from_the_other_node(first_cut):
     claim_p, claim_n = found["claims.claimp_p"], found["claims.claimn_p"]
     assert (claim_p.gate, claim_p.source, claim_p.drain) == ("x", "y", "claimp")
     assert (claim_n.gate, claim_n.source, claim_n.drain) == ("y", "x", "claimn")
+
+
+# Structure options
+
+def test_direct_clock_has_no_clki(tmp_path):
+    chosen = sizes.load(structure_sizes(tmp_path, clock="direct"))
+    text = netlist.write(chosen, plain=True)
+    found = {d.name: d for d in devices(text)}
+    assert "clki" not in text
+    assert found["latch.tail"].gate == "clk"
+    assert not [name for name in found if name.startswith("clock.")]
+
+
+@pytest.mark.parametrize("clock", sizes.OPTIONS["clock"])
+def test_push_pull_products_are_clocked_by_clk(tmp_path, clock):
+    chosen = sizes.load(structure_sizes(tmp_path, clock=clock, chain="push_pull"))
+    found = devices(netlist.write(chosen, plain=True))
+    for product in ("flag.productp", "flag.productn"):
+        stack = [d for d in found if d.gate == "clk" and d.channel == "n" and d.source == "vss"
+                 and d.drain.startswith(f"{product}_stack")]
+        pull_up = [d for d in found if d.gate == "clk" and d.channel == "p" and d.drain == product
+                   and d.source == "vdd"]
+        assert len(stack) == 1 and len(pull_up) == 1
+
+
+def test_isolated_products_put_the_clock_device_next_to_the_product(tmp_path):
+    chosen = sizes.load(structure_sizes(tmp_path, clock="direct", chain="push_pull_isolated"))
+    found = {d.name: d for d in devices(netlist.write(chosen, plain=True))}
+    for side in "pn":
+        product = f"flag.product{side}"
+        clock, own = found[f"{product}_clock_n"], found[f"{product}_own_n"]
+        assert (clock.drain, clock.gate, clock.source) == (product, "clk", f"{product}_stack1")
+        assert own.source == "vss"
+
+
+@pytest.mark.parametrize("key", sizes.OPTIONS)
+def test_unknown_option_value_fails_naming_the_key(tmp_path, key):
+    with pytest.raises(sizes.SizesError, match=f"{key} must be one of"):
+        sizes.load(structure_sizes(tmp_path, **{key: "sideways"}))
+
+
+@pytest.mark.parametrize("plain", [False, True])
+@pytest.mark.parametrize("options, role", [
+    (dict(reset="equalized"), "equal_drain"),
+    (dict(chain="nor"), "set_n"),
+    (dict(chain="push_pull"), "product_clock_n"),
+])
+def test_structure_without_one_of_its_roles_fails(tmp_path, options, role, plain):
+    chosen = sizes.load(structure_sizes(tmp_path, without=[role], **options))
+    with pytest.raises(sizes.SizesError, match=f"no device {role}"):
+        netlist.write(chosen, plain=plain)
 
 
 # Sizes file

@@ -57,9 +57,9 @@ def clock_buffer(sizes):
     return m
 
 
-def strongarm(sizes):
-    m = block("sar_comparator_latch", ["clki", "inp", "inn", "x>", "y>", "vdd", "vss"], ["common", "p", "q"])
-    transistor(m, "tail", role(sizes, "tail"), "common", "clki", "vss", "vss")
+def strongarm(sizes, clock, equalized):
+    m = block("sar_comparator_latch", [clock, "inp", "inn", "x>", "y>", "vdd", "vss"], ["common", "p", "q"])
+    transistor(m, "tail", role(sizes, "tail"), "common", clock, "vss", "vss")
     transistor(m, "input_p", role(sizes, "input"), "p", "inp", "common", "vss")
     transistor(m, "input_n", role(sizes, "input"), "q", "inn", "common", "vss")
     transistor(m, "cross_np", role(sizes, "latch_n"), "x", "y", "p", "vss")
@@ -67,9 +67,12 @@ def strongarm(sizes):
     transistor(m, "cross_pp", role(sizes, "latch_p"), "x", "y", "vdd", "vdd")
     transistor(m, "cross_pn", role(sizes, "latch_p"), "y", "x", "vdd", "vdd")
     for node in ("p", "q"):
-        transistor(m, f"reset_{node}", role(sizes, "reset_drain"), node, "clki", "vdd", "vdd")
+        transistor(m, f"reset_{node}", role(sizes, "reset_drain"), node, clock, "vdd", "vdd")
     for node in ("x", "y"):
-        transistor(m, f"reset_{node}", role(sizes, "reset_out"), node, "clki", "vdd", "vdd")
+        transistor(m, f"reset_{node}", role(sizes, "reset_out"), node, clock, "vdd", "vdd")
+    if equalized:
+        transistor(m, "equal_xy", role(sizes, "equal_out"), "x", clock, "y", "vdd")
+        transistor(m, "equal_pq", role(sizes, "equal_drain"), "p", clock, "q", "vdd")
     return m
 
 
@@ -123,17 +126,116 @@ def valid_flag(sizes):
     return m
 
 
+def valid_nand(m, sizes):
+    valid_n, valid_p = role(sizes, "valid_n"), role(sizes, "valid_p")
+    transistor(m, "valid_p_n", valid_n, "valid", "productp", "valid_stack", "vss")
+    transistor(m, "valid_n_n", valid_n, "valid_stack", "productn", "vss", "vss")
+    transistor(m, "valid_p_p", valid_p, "valid", "productp", "vdd", "vdd")
+    transistor(m, "valid_n_p", valid_p, "valid", "productn", "vdd", "vdd")
+
+
+def nor_outputs(sizes):
+    # A claim both pulls its opposite output low and cuts that output's keeper pull-up
+    m = block("sar_comparator_outputs", ["claimp", "claimn", "outp>", "outn>", "vdd", "vss"],
+              ["outp_stack", "outn_stack"])
+    set_n, keep_n, keep_p = role(sizes, "set_n"), role(sizes, "keep_n"), role(sizes, "sr_p")
+    for out, claim, other in (("outn", "claimp", "outp"), ("outp", "claimn", "outn")):
+        transistor(m, f"{out}_set", set_n, out, claim, "vss", "vss")
+        transistor(m, f"{out}_keep_n", keep_n, out, other, "vss", "vss")
+        transistor(m, f"{out}_keep_p", keep_p, f"{out}_stack", other, "vdd", "vdd")
+        transistor(m, f"{out}_cut_p", keep_p, out, claim, f"{out}_stack", "vdd")
+    return m
+
+
+def nand_valid(sizes):
+    m = block("sar_comparator_valid", ["claimp", "claimn", "outp", "outn", "valid>", "vdd", "vss"],
+              ["productp", "productn", "productp_stack", "productn_stack", "valid_stack"])
+    product_n, product_p = role(sizes, "product_n"), role(sizes, "product_p")
+    for side, claim, own in (("p", "claimp", "outp"), ("n", "claimn", "outn")):
+        product = f"product{side}"
+        transistor(m, f"{product}_claim_n", product_n, product, claim, f"{product}_stack", "vss")
+        transistor(m, f"{product}_own_n", product_n, f"{product}_stack", own, "vss", "vss")
+        transistor(m, f"{product}_claim_p", product_p, product, claim, "vdd", "vdd")
+        transistor(m, f"{product}_own_p", product_p, product, own, "vdd", "vdd")
+    valid_nand(m, sizes)
+    return m
+
+
+def buffers(sizes):
+    m = block("sar_comparator_buffers", ["x", "y", "xb>", "yb>", "xbb>", "ybb>", "vdd", "vss"])
+    buffer_n, buffer_p = role(sizes, "buffer_n"), role(sizes, "buffer_p")
+    second_n, second_p = role(sizes, "second_n"), role(sizes, "second_p")
+    for node in ("x", "y"):
+        transistor(m, f"buffer_{node}_n", buffer_n, f"{node}b", node, "vss", "vss")
+        transistor(m, f"buffer_{node}_p", buffer_p, f"{node}b", node, "vdd", "vdd")
+    for node in ("x", "y"):
+        transistor(m, f"second_{node}_n", second_n, f"{node}bb", f"{node}b", "vss", "vss")
+        transistor(m, f"second_{node}_p", second_p, f"{node}bb", f"{node}b", "vdd", "vdd")
+    return m
+
+
+def push_pull_outputs(sizes):
+    # An output is pulled up through its own node's second inverter and down through the other node's first
+    m = block("sar_comparator_outputs", ["xb", "yb", "xbb", "ybb", "outp>", "outn>", "vdd", "vss"])
+    drive_p, drive_n = role(sizes, "drive_p"), role(sizes, "drive_n")
+    keep_p, keep_n = role(sizes, "keep_p"), role(sizes, "keep_n")
+    for out, pull_up, pull_down, other in (("outp", "xbb", "yb", "outn"), ("outn", "ybb", "xb", "outp")):
+        transistor(m, f"{out}_drive_p", drive_p, out, pull_up, "vdd", "vdd")
+        transistor(m, f"{out}_drive_n", drive_n, out, pull_down, "vss", "vss")
+        transistor(m, f"{out}_keep_p", keep_p, out, other, "vdd", "vdd")
+        transistor(m, f"{out}_keep_n", keep_n, out, other, "vss", "vss")
+    return m
+
+
+def loser_valid(sizes, isolated=False):
+    m = block("sar_comparator_valid", ["clk", "xb", "yb", "xbb", "ybb", "outp", "outn", "valid>", "vdd", "vss"],
+              ["productp", "productn", "valid_stack"]
+              + [f"product{side}_stack{level}" for side in "pn" for level in (1, 2, 3)])
+    product_n, product_p = role(sizes, "product_n"), role(sizes, "product_p")
+    clock_n, clock_p = role(sizes, "product_clock_n"), role(sizes, "product_clock_p")
+
+    # Each product falls once its claim and own output are high and the other node still is
+    for side, claim, loser, own in (("p", "xb", "ybb", "outp"), ("n", "yb", "xbb", "outn")):
+        product = f"product{side}"
+        series = [("claim", product_n, claim), ("loser", product_n, loser), ("own", product_n, own)]
+        # The stacks take clk itself, also where the latch has a clock buffer. Isolated stacks put the
+        # clock device next to the product, so in reset its pull-up charges the product node alone.
+        clock = ("clock", clock_n, "clk")
+        series = [clock] + series if isolated else series + [clock]
+        nodes = [product] + [f"{product}_stack{level}" for level in (1, 2, 3)] + ["vss"]
+        for (name, size, gate), drain, source in zip(series, nodes, nodes[1:]):
+            transistor(m, f"{product}_{name}_n", size, drain, gate, source, "vss")
+        for name, gate in (("claim", claim), ("loser", loser), ("own", own)):
+            transistor(m, f"{product}_{name}_p", product_p, product, gate, "vdd", "vdd")
+        transistor(m, f"{product}_clock_p", clock_p, product, "clk", "vdd", "vdd")
+
+    valid_nand(m, sizes)
+    return m
+
+
+def chain(sizes, kind):
+    if kind == "nor":
+        return [("claims", claims(sizes)), ("outputs", nor_outputs(sizes)), ("flag", nand_valid(sizes))]
+    if kind in ("push_pull", "push_pull_isolated"):
+        return [("buffers", buffers(sizes)), ("outputs", push_pull_outputs(sizes)),
+                ("flag", loser_valid(sizes, kind == "push_pull_isolated"))]
+    return [("claims", claims(sizes)), ("sr", sr_stage(sizes)), ("flag", valid_flag(sizes))]
+
+
 def comparator(sizes):
-    clock, latch, claim, sr, valid = clock_buffer(sizes), strongarm(sizes), claims(sizes), sr_stage(sizes), valid_flag(sizes)
-    top = block("sar_comparator", ["clk", "inp", "inn", "outp>", "outn>", "valid>", "vdd", "vss"],
-                ["clki", "x", "y", "claimp", "claimn"])
-    supplies = dict(vdd=top.vdd, vss=top.vss)
-    top.add(clock(clk=top.clk, clki=top.clki, **supplies), name="clock")
-    top.add(latch(clki=top.clki, inp=top.inp, inn=top.inn, x=top.x, y=top.y, **supplies), name="latch")
-    top.add(claim(x=top.x, y=top.y, claimp=top.claimp, claimn=top.claimn, **supplies), name="claims")
-    top.add(sr(claimp=top.claimp, claimn=top.claimn, outp=top.outp, outn=top.outn, **supplies), name="sr")
-    top.add(valid(claimp=top.claimp, claimn=top.claimn, outp=top.outp, outn=top.outn, valid=top.valid, **supplies),
-            name="flag")
+    structure = sizes.structure
+    buffered = structure.clock == "buffered"
+    blocks = [("clock", clock_buffer(sizes))] if buffered else []
+    blocks.append(("latch", strongarm(sizes, "clki" if buffered else "clk", structure.reset == "equalized")))
+    blocks += chain(sizes, structure.chain)
+
+    # Every block port meets the top net of its own name
+    top = block("sar_comparator", ["clk", "inp", "inn", "outp>", "outn>", "valid>", "vdd", "vss"])
+    for name, module in blocks:
+        for port in module.ports:
+            if port not in top.ports and port not in top.signals:
+                top.add(h.Signal(name=port))
+        top.add(module(**{port: getattr(top, port) for port in module.ports}), name=name)
     return top
 
 
