@@ -126,3 +126,40 @@ After the first cut missed the delay row at 640 MHz, the plan changed its clock 
      - The fault is reported as not shown rather than caught.
      - ``long_tail`` is planted (``tests/faults/long_tail.patch``) and its item stays on ``signoff/pending`` with that reason while ``delay_1mv_cold`` is unmet.
      - Signoff's ``faults`` check and the pending list.
+
+Review of the speed study's structure
+-------------------------------------
+
+The speed study (``studies/speed/README.rst``) chose a new structure for the block, so it had one review before it is built. A helper who had no part in the study read the specification, the design notes and the study, and ran the ``decision`` bench on the schematic of ``push_pull_sized`` at 14 corner and supply points and at 1.05 V, with its own 640 MHz sequences on top. It reported four faults, each with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 14 24 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - 15, valid rises in a metastable cycle when hot
+     - At fs 125 C, 1.14 V, in the 1 uV cycle after a positive full-scale decision, ``x`` and ``y`` fall together to about 0.6 V, both first inverters switch, and the product stack of the old decision sees ``xb``, ``ybb``, the old ``outp`` and ``clk`` high. Valid is above half supply for 37.1 ps while both outputs are below it. At sf 125 C, 1.14 V the stretched tau step 10 uV below the trip point gives 25.2 ps.
+     - High. The locked row ``valid_flag`` and both own valid rows fail at two points.
+     - ``push_pull_isolated`` puts 1 um devices in the product stacks again, so their pull-ups hold the products high while ``xb`` and ``yb`` are both part way up.
+     - The study's run of ``push_pull_isolated`` (0 ps at all eight points) and the repeat at fs 125 C and tt 125 C, 1.14 V (0 ps), both in ``studies/speed/README.rst``.
+   * - 16, valid stays high into the reset phase
+     - The product node is precharged by a 1/0.35 PMOS, and the stack below it stays connected into reset while ``xb`` or ``yb`` is still high. At 1.14 V valid falls 340 to 595 ps after the reset edge, at sf -40 C, 1.05 V 764 ps after it. A 1 uV input that resolves just after the clock falls raises valid in the reset at tt 27 C, 1.20 V.
+     - High. ``valid_flag_metastable`` fails by 428 to 563 ps at 7 of 14 points, and valid does not return low in the reset phase as the port table says.
+     - The clock NMOS of each product stack sits next to the product node (``chain`` value ``push_pull_isolated``), so in reset the pull-up charges that node alone.
+     - The same runs as finding 15, and ``test_isolated_products_put_the_clock_device_next_to_the_product`` in ``tests/test_netlist.py`` for the connection.
+   * - 17, memory after a full-scale decision at 1.05 V
+     - The 781 ps reset leaves ``x`` and ``y`` 3.1 mV apart at sf -40 C and 1.5 mV at ss -40 C, 1.05 V, and the 1 mV decision that follows goes the wrong way with valid high.
+     - Medium. The stretch row ``delay_1v05`` has no value and two 640 MHz decisions are wrong.
+     - Not fixed. ``push_pull_isolated`` leaves 1.35 and 2.6 mV there. Wider resets of ``p`` and ``q`` cost energy and latch speed, and the study leaves the balance to the sizer.
+     - Open on ``signoff/pending`` under ``sar_comparator:spec:delay_1mv*``. The study's 1.05 V runs of ``push_pull_isolated`` show it.
+   * - 18, the speed, tau, energy and kickback rows are missed
+     - 990 ps at ss -40 C, 1.14 V against 600 ps, tau 425 ps there against 80 ps, energy 363 to 608 fJ against 150 fJ, kickback 134 to 196 mV against 5 mV.
+     - High. The rows the study set out to meet stay unmet.
+     - None in this structure. The study's floor analysis shows the delay and tau rows out of reach at ss -40 C, 1.14 V for a latch with an lvt cross pair and lvt logic.
+     - *Floor at ss -40 C and 1.14 V* in ``studies/speed/README.rst``, and the rows' entries on ``signoff/pending``.
+
+The review also found the rest fine at the points it ran. With resolved inputs valid never carried the previous decision and stayed low while the outputs flipped, the reset residue at 1.14 and 1.20 V was at most 0.12 mV, and the keepers held the outputs against the hot leak at ff and sf 125 C. It noted that a metastable cycle at fs 125 C leaves both outputs high at the next edge with valid low, which it did not count as a fault, and it did not check 1.17 V, mismatch, noise or the layout.
