@@ -1,6 +1,10 @@
 * sar_comparator decision bench
 .include "$ROOT/build/netlist/sar_comparator.phases.spice"
 .option klu
+* A shunt of 1e12 ohm on every node. On the extracted netlist of the push-pull structure at ss -40 C the
+* transient's first step failed with "timestep too small" on a vss node of the wiring network, in about
+* half the search runs, after an earlier run of the same deck. The shunt removed it.
+.option rshunt=1e12
 
 * timeline
 * Cycle k evaluates from the source's 50 percent crossing mk for ek, then resets for one phase.

@@ -31,7 +31,7 @@ The block
 Blocks
 ------
 
-The netlist has one subcircuit a block, and the generator names them after it.
+The netlist has one subcircuit a block, and the generator names them after it. The structure is the one that the speed study chose (``studies/speed``), ``push_pull_isolated``, and the sizes file selects it with its ``clock``, ``reset`` and ``chain`` entries.
 
 .. list-table::
    :header-rows: 1
@@ -39,35 +39,36 @@ The netlist has one subcircuit a block, and the generator names them after it.
    * - instance
      - subcircuit
      - contents
-   * - ``xclock``
-     - ``sar_comparator_clock``
-     - two inverters from ``clk`` to the internal clock ``clki``
    * - ``xlatch``
      - ``sar_comparator_latch``
-     - StrongARM latch with a native ``nfet_03v3_nvt`` input pair, tail, cross-coupled pair on ``x`` and ``y``, reset switches on ``p``, ``q``, ``x`` and ``y``
-   * - ``xclaims``
-     - ``sar_comparator_claims``
-     - the two claims, each an inverter on one latch node
-   * - ``xsr``
-     - ``sar_comparator_sr``
-     - SR stage driving ``outp`` and ``outn``, a pair of cross-coupled inverters that each claim sets through an NMOS
+     - StrongARM latch with a native ``nfet_03v3_nvt`` input pair, tail, cross-coupled pair on ``x`` and ``y``, reset switches on ``p``, ``q``, ``x`` and ``y``, and PMOS equalizers between ``x`` and ``y`` and between ``p`` and ``q``, every clocked gate on ``clk`` itself
+   * - ``xbuffers``
+     - ``sar_comparator_buffers``
+     - two inverters on each latch node, ``x`` to ``xb`` to ``xbb`` and ``y`` to ``yb`` to ``ybb``
+   * - ``xoutputs``
+     - ``sar_comparator_outputs``
+     - push-pull drivers of ``outp`` and ``outn`` and a weak keeper of two cross-coupled inverters at L 0.5 um
    * - ``xflag``
      - ``sar_comparator_valid``
-     - ``valid`` = (claim P and ``outp`` and not ``outn``) or (claim N and ``outn`` and not ``outp``)
+     - ``valid`` = (``xb`` and ``ybb`` and ``outp``) or (``yb`` and ``xbb`` and ``outn``), each product clocked by ``clk``
 
-When ``inp`` is above ``inn`` the input device on the ``p`` side draws more current, so ``x`` falls and claim P rises. Claim P pulls ``outn`` low against its keeper, and the other inverter of the pair then raises ``outp`` through a single PMOS. We use this set-by-NMOS latch rather than a NOR latch because a NOR latch raises its output through two PMOS in series, which at 1.14 V and ss -40 C is the slowest stage of the block (``studies/first_cut``). Both claims are low in reset, so the SR stage holds and ``valid`` falls.
+When ``inp`` is above ``inn`` the input device on the ``p`` side draws more current, so ``x`` falls, ``xb`` rises and ``xbb`` falls. ``xb`` pulls ``outn`` low through its NMOS and ``xbb`` pulls ``outp`` high through its PMOS, so both outputs are driven and the keeper only holds them through the reset phase. The keeper is weak enough for the drivers to overpower it at every corner, and strong enough to hold the outputs against leakage at 125 C. In reset ``x`` and ``y`` return to the supply, both first inverters go low and both second inverters high, and every driver is off.
 
-Claims
-------
+There is no clock buffer. The tail, the resets and the equalizers take ``clk`` straight from the pin, which puts about 46 fF on it at tt 27 C, 1.20 V on the schematic (the ``decision`` bench's ``clock_energy_fj`` of 66.3 fJ over VDD squared, ``studies/speed/results/push_pull_isolated.md``). The SAR's 500 ohm clock driver then gives a time constant of about 23 ps. The equalizers are what lets the latch reset within a 781 ps phase after a full-scale decision. Without them the native pair, which still sees the full-scale input in the first half of the reset, leaves ``p`` and ``q`` apart and the next 1 mV decision repeats the previous one.
 
-Each claim is an inverter on its own latch node whose PMOS takes its source from the other node. Claim P therefore rises only once ``x`` is a PMOS threshold below ``y``. While the latch is metastable the two nodes sit together, both pull-ups are off and both claims stay low, so the SR stage keeps the previous decision and ``valid`` stays low. A plain inverter would let a claim rise on a metastable node that has fallen past its threshold, and ``valid`` would then present the previous decision as the new one. The case is described in the design review table and simulated in ``studies/valid_metastable``.
+Valid flag
+----------
+
+Each product is a stack of four NMOS from its node to ``vss``. The clock device sits next to the product node, and below it the first inverter of its own side, the second inverter of the other side and its own output. A product falls only while ``clk`` is high, its own side has claimed (``xb`` high), the other side has not (``ybb`` high) and its own output is already up, so ``valid`` rises only after the output that carries this phase's decision. In reset the clock device cuts the product node off from the rest of the stack, its ``clk`` PMOS charges that node alone, and ``valid`` falls soon after the reset edge.
+
+While the latch is metastable both latch nodes sit near 0.6 V, and at the hot corners both first inverters rise part way. The product stacks are therefore kept weak (1 um) against their pull-ups, so that a stack with two inputs half on does not pull its product down. The speed study's review found both cases on an earlier sizing (``doc/design_review.rst``, findings 15 and 16), and the study's runs of ``push_pull_isolated`` give 0 ps on all three valid figures at its eight points.
 
 Fingers and sizes
 -----------------
 
 The sizes file gives each device role a model, a total width, a length and a finger count. The netlist writes every device as one finger of width W/nf with a multiplier of nf, in both ``m`` and ``mult``. We avoid ``nf`` above 1 because the kit's ngspice models can then give far too little drive (``studies/fingers``), and ``mult`` must follow ``m`` because the kit scales its mismatch draw by it. The layout may group the fingers as it likes, because LVS merges parallel devices.
 
-Until the sizer exists, ``sizes/sar_comparator.json`` holds a hand-picked first cut, and ``make`` copies it to ``build/sizes/``, where the sizer will write its own. On the schematic the first cut decides and resets correctly at every corner with a 6 ns clock period, but at 640 MHz it neither resolves a 1 mV input nor finishes its reset within a 781 ps phase (``studies/first_cut``). The stages after the latch alone take 719 ps at ss -40 C and 1.14 V, so the delay and energy rows wait for a faster topology from the sizer.
+Until the sizer exists, ``sizes/sar_comparator.json`` holds hand-picked sizes, and ``make`` copies it to ``build/sizes/``, where the sizer will write its own. They are the speed study's chosen attempt (``studies/speed/attempts/push_pull_isolated.json``). The first cut that came before it, with a clock buffer, claims, a set-by-NMOS SR stage and a standard-threshold valid gate, decided only with a stretched clock (``studies/first_cut``).
 
 Layout
 ------

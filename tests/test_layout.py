@@ -14,11 +14,11 @@ def flat(text):
     return netlist.flatten(netlist.parse(text))
 
 
-def test_first_cut_netlist_holds_the_pair_and_45_entries():
+def test_netlist_holds_the_pair_and_49_entries():
     text = writer.write(sizes.load(ROOT / "sizes" / "sar_comparator.json"), plain=True)
     circuit = flat(text)
     assert circuit.ports == ["clk", "inp", "inn", "outp", "outn", "valid", "vdd", "vss"]
-    assert len(circuit.transistors) == 45
+    assert len(circuit.transistors) == 49
     plus, minus = floorplan.input_pair(circuit)
     assert (plus.gate, minus.gate, plus.source) == ("inp", "inn", minus.source)
 
@@ -107,7 +107,7 @@ def test_a_gate_pad_just_too_close_to_a_strip_takes_a_bar():
 
 def test_tracks_share_a_row_only_when_their_spans_are_apart():
     band = floorplan.Band("test", "n", [])
-    far = rules.METAL3_SPACE + 2 * rules.TRACK_END
+    far = rules.METAL3_SPACE + 2 * rules.STUB_END
     band.pins = [floorplan.Pin("a", 0), floorplan.Pin("a", 400), floorplan.Pin("b", 400 + far),
                  floorplan.Pin("b", 800 + far), floorplan.Pin("c", 400 + far - 1), floorplan.Pin("c", 500 + far)]
     floorplan.pack_tracks(band, {})
@@ -268,7 +268,7 @@ def test_the_reach_fails_without_fingers_or_with_an_open_ring():
 
 # Mirror symmetry of the latch and the logic after it
 
-LATCH_PAIRS = {("latch.p", "latch.q"), ("x", "y"), ("inp", "inn"), ("claimp", "claimn"), ("outn", "outp")}
+LATCH_PAIRS = {("latch.p", "latch.q"), ("x", "y"), ("inp", "inn"), ("xb", "yb"), ("xbb", "ybb"), ("outp", "outn")}
 
 
 def test_twins_are_found_from_the_input_pair_outwards():
@@ -277,8 +277,9 @@ def test_twins_are_found_from_the_input_pair_outwards():
     mirror = symmetry.find(circuit, plus, minus, {"vdd", "vss"})
     twins = {one.name: other.name for one, other in mirror.twins.items()}
     assert twins["latch.cross_np"] == "latch.cross_nn"
-    assert twins["claims.claimp_p"] == "claims.claimn_p"
+    assert twins["buffers.second_x_p"] == "buffers.second_y_p"
     assert twins["latch.tail"] == "latch.tail"
+    assert twins["latch.equal_xy"] == "latch.equal_xy"
     assert LATCH_PAIRS <= set(mirror.pairs())
 
 
@@ -335,3 +336,21 @@ def test_mirror_images_sit_at_mirrored_places(first_cut_layout):
         low, high = upper.spans[wire]
         assert lower.tracks[mirrored(wire)] == row
         assert lower.spans[mirrored(wire)] == (width - high, width - low)
+
+
+def test_equalizers_sit_on_the_centre_line(first_cut_layout):
+    _, layout = first_cut_layout
+    middle = {cell.name: cell for band in layout.bands for cell in band.middle}
+    assert set(middle) == {"latch_equal_xy", "latch_equal_pq"}
+    for cell in middle.values():
+        assert 2 * cell.x + cell.shape.width == 2 * layout.centre
+    assert middle["latch_equal_xy"].strips == ["x", "y"]
+
+
+def test_every_cell_on_the_latch_nodes_sits_in_the_two_rows_above_the_pair(first_cut_layout):
+    _, layout = first_cut_layout
+    rows = [band for band in layout.bands if band.kind in ("n", "p")]
+    for position, band in enumerate(rows):
+        for cell in band.cells + band.images + band.middle:
+            if {"x", "y"} & set(cell.strips + cell.gates):
+                assert position < 2, cell.name

@@ -8,7 +8,9 @@ from snelatch.spice.netlist import NetlistError
 
 from conftest import ROOT
 
-SIZES = ROOT / "sizes" / "sar_comparator.json"
+# The first cut, kept as the record of its study, exercises every option of the generators
+SIZES = ROOT / "studies" / "first_cut" / "first_cut.json"
+CHOSEN = ROOT / "sizes" / "sar_comparator.json"
 
 
 @pytest.fixture(scope="module")
@@ -66,6 +68,14 @@ def test_first_cut_keeps_its_clock_buffer_and_has_no_equalizer(first_cut):
     assert {"clock.first_n", "clock.first_p", "clock.last_n", "clock.last_p"} <= set(found)
     assert found["latch.tail"].gate == "clki"
     assert not [name for name in found if "equal" in name]
+
+
+def test_built_block_is_the_speed_study_choice():
+    built = sizes.load(CHOSEN)
+    assert built.structure == sizes.Structure("direct", "equalized", "push_pull_isolated")
+    study = sizes.load(ROOT / "studies" / "speed" / "attempts" / "push_pull_isolated.json")
+    assert dict(built) == dict(study)
+    assert sizes.evaluate_phase(CHOSEN) == "high"
 
 
 def test_top_ports_in_order(first_cut):

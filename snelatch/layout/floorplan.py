@@ -7,8 +7,9 @@ in a via just left of the transistor.
 
 The latch and the logic after it are mirror images about the centre line of the input pair, each transistor
 opposite its twin. A net that reaches both halves, as the cross-coupled nodes and the outputs do, runs as one
-leg in each half, and its legs meet in a crossing band between shield tracks. Transistors without a twin, the
-clock buffer among them, sit in plain rows at the top.
+leg in each half, and its legs meet in a crossing band between shield tracks. A transistor between a net and its
+mirror image, as an equalizer is, sits on the centre line. The latch and the cells on its nodes take the rows
+next to the pair. Other transistors without a twin sit in plain rows at the top.
 """
 from dataclasses import dataclass, field
 
@@ -21,6 +22,8 @@ SIDES = ("left", "right")
 # Latch nodes labelled without a port. An extraction that no longer matches the schematic keeps only the names
 # labelled in the top cell, and the benches probe these two
 PROBES = ("x", "y")
+# Steps from the input pair to the cells that drive or load the latch nodes
+LATCH_STEPS = 2
 # Riser crowding, per band, in track steps
 CROWDING = 4 * r.RISER_PITCH
 
@@ -82,6 +85,7 @@ class Band:
     count: int = 0
     offset: int = 0
     images: list = field(default_factory=list)
+    middle: list = field(default_factory=list)
     crossings: list = field(default_factory=list)
     columns: dict = field(default_factory=dict)
     shield: str = None
@@ -452,14 +456,15 @@ def reflect(cell, image, mirror):
 
 
 def logic_groups(circuit, mirror, shapes, skip, supplies):
-    """Twin cells for either side of the centre line, and plain cells, by channel.
+    """Twin cells for either side of the centre line, centred cells and plain cells, by channel.
 
     A transistor that is its own twin is split across the line when it has an even number of cells and
-    carries a net of the pair's side, as the tail does. The others, like the clock buffer, are plain."""
+    carries a net of the pair's side, as the tail does. One drawn as a single cell between a net and its mirror
+    image, as an equalizer is, sits on the line. The others are plain."""
     drawn = {t: transistor_cells(t, shapes) for t in circuit.transistors if t not in skip}
     paired = [t for t, other in mirror.twins.items() if other is not t]
     sided = {net for t in paired for net in (t.drain, t.source)} - set(supplies)
-    twins, plain = {"n": [], "p": []}, {"n": [], "p": []}
+    twins, centred, plain = {"n": [], "p": []}, {"n": [], "p": []}, {"n": [], "p": []}
     for transistor, cells in drawn.items():
         other = mirror.twins.get(transistor)
         whole = all(symmetric(cell.shape) for cell in cells)
@@ -471,9 +476,16 @@ def logic_groups(circuit, mirror, shapes, skip, supplies):
             half = len(cells) // 2
             twins[transistor.channel] += [(cell, reflect(cell, image, mirror))
                                           for cell, image in zip(cells[:half], reversed(cells[half:]))]
+        elif (other is transistor and whole and len(cells) == 1 and len(cells[0].strips) == 2
+              and transistor.drain != transistor.source and mirror.net(transistor.drain) == transistor.source):
+            cell = cells[0]
+            # One finger's source and drain are alike, so the net of the left side can take the left strip
+            if mirror.sides.get(cell.strips[0]) == "right":
+                cell.strips.reverse()
+            centred[transistor.channel].append(cell)
         else:
             plain[transistor.channel] += cells
-    return twins, plain
+    return twins, centred, plain
 
 
 def split(cells, count, column):
@@ -535,7 +547,10 @@ def fill(cells, target, column):
 
 
 def nearness(circuit, plus, minus, supplies):
-    """Steps from the input pair to each transistor, through the nets that they share."""
+    """Steps from the input pair to each transistor, through the nets that they share.
+
+    A net that only drives gates, as the clock does, is driven from outside and counts as no link."""
+    supplies = set(supplies) | gate_only(circuit)
     reach = {net: 0 for net in (plus.drain, minus.drain, plus.source)}
     steps = {}
     changed = True
@@ -571,10 +586,74 @@ def inner_half(band):
                column + (r.COLUMN_GAP + 1) // 2)
 
 
+def signals(cell, quiet):
+    return set(cell.strips + cell.gates) - quiet
+
+
+def by_probes(cells):
+    return sorted(cells, key=lambda cell: not set(cell.strips) & set(PROBES))
+
+
+def place_centred(rows, centred, plain, quiet):
+    """Put each centred cell in a free mirrored row of its channel, the row whose cells share most signals with it
+    and then the lowest. The latch nodes' cell chooses first.
+
+    A centred cell that finds no free row is drawn in the plain rows."""
+    for channel in "np":
+        for cell in by_probes(centred[channel]):
+            free = [band for band in rows if band.mirrored and band.kind == channel and not band.middle]
+            if not free:
+                plain[channel].append(cell)
+                continue
+            band = max(free, key=lambda band: (sum(len(signals(cell, quiet) & signals(other, quiet))
+                                                   for other in band.cells), -rows.index(band)))
+            band.middle.append(cell)
+
+
+def centre_cell(band, cell):
+    """Place a centred cell just right of a left half placed from x = 0 and return where the centre line falls.
+
+    The cell then moves right onto that line, and its gate via, if it has one, stays next to it."""
+    column = max(pin.x for left in band.cells for pin in cell_pins(left, 0))
+    place_row([cell], -TOP, column, band.cells[-1])
+    shape = cell.shape
+    centre = max(inner_half(band), cell.x + shape.width // 2)
+    cell.x = centre - shape.width // 2
+    if cell.via is not None:
+        cell.via = min(cell.x + shape.strips[0].cx - r.COLUMN_GAP,
+                       cell.x + min(box.x0 for box in shape.metal) - r.VIA1 // 2 - r.METAL1_SPACE)
+    return centre
+
+
+def gate_only(circuit):
+    """Nets that reach no source or drain, the inputs and the clock."""
+    channels = {net for t in circuit.transistors for net in (t.drain, t.source)}
+    return {t.gate for t in circuit.transistors if t.gate not in channels}
+
+
+def weights(circuit):
+    """What a unit of wire on each net costs: the latch nodes most, then the clock, then the pair's drains and
+    common source. The supplies cost nothing and every other net one."""
+    plus, minus = input_pair(circuit)
+    found = {net: 0 for net in supplies(circuit) if net}
+    found.update({net: 2 for net in (plus.drain, minus.drain, plus.source)})
+    found.update({net: 4 for net in gate_only(circuit) - {plus.gate, minus.gate}})
+    found.update({net: 8 for net in PROBES})
+    return found
+
+
+def wiring(layout, weight):
+    """Weighted length of the tracks and risers."""
+    return sum(weight.get(net, 1) * max(box.x1 - box.x0, box.y1 - box.y0)
+               for net, layer, box in layout.routing if layer in ("metal3", "metal4"))
+
+
 def build(circuit, shapes):
-    """Draw the logic rows at a few widths from the pair's width up and keep the smallest layout."""
+    """Draw the logic rows at a few widths from the pair's width up and keep the layout with the least weighted
+    wire, the smaller one of equal wire."""
+    weight = weights(circuit)
     layouts = [draw(circuit, shapes, step * r.ROW_STEP) for step in range(r.ROW_STEPS)]
-    return min(layouts, key=lambda layout: (layout.width * layout.height, layout.width))
+    return min(layouts, key=lambda layout: (wiring(layout, weight), layout.width * layout.height, layout.width))
 
 
 def draw(circuit, shapes, extra):
@@ -597,7 +676,9 @@ def draw(circuit, shapes, extra):
     # Logic rows, twins as left halves
     tap_column = r.TAP_METAL_INSET + r.VIA1_METAL + r.VIA1 // 2
     target = max(ring_right, r.um(12)) + extra
-    twins, plain = logic_groups(circuit, mirror, shapes, (plus, minus), (ground, supply))
+    twins, centred, plain = logic_groups(circuit, mirror, shapes, (plus, minus), (ground, supply))
+    weight = weights(circuit)
+    quiet = {ground, supply} | gate_only(circuit)
     near = nearness(circuit, plus, minus, (ground, supply))
     for channel in "np":
         twins[channel].sort(key=lambda twin: near[twin[0].owners[0]])
@@ -615,18 +696,29 @@ def draw(circuit, shapes, extra):
                 continue
             tap_pin = Pin(ground if channel == "n" else supply, tap_column)
             if mirrored:
-                cut = fill(cells, width, tap_column)
+                # The latch and whatever its nodes drive take the rows next to the pair
+                latch = [cell for cell in cells if near[cell.owners[0]] <= LATCH_STEPS]
+                parts = [fill(part, width, tap_column) if part else []
+                         for part in (latch, [cell for cell in cells if cell not in latch])]
             else:
-                cut = split(cells, rows_needed(cells, width, tap_column), tap_column)
-            for index, row in enumerate(cut):
-                found.append((index / len(cut), channel, order(row, tap_column, [tap_pin], shared if mirrored else ())))
-        # The plain rows begin with the channel that the mirrored rows end with, so that the two share a well
-        first = rows[-1].kind if rows else "n"
-        for _, channel, row in sorted(found, key=lambda item: (item[0], item[1] != first)):
-            rows.append(Band(f"{channel}{len(rows)}", channel, row,
-                             images=[images[cell.name] for cell in row] if mirrored else []))
+                parts = [[], split(cells, rows_needed(cells, width, tap_column), tap_column)]
+            for later, cut in enumerate(parts):
+                for index, row in enumerate(cut):
+                    found.append((later, index / len(cut), channel,
+                                  order(row, tap_column, [tap_pin], shared if mirrored else ())))
+        # Rows begin with the channel that the rows below end with, so that the two share a well
+        for later in (0, 1):
+            first = rows[-1].kind if rows else "n"
+            for *_, channel, row in sorted((item for item in found if item[0] == later),
+                                           key=lambda item: (item[1], item[2] != first)):
+                rows.append(Band(f"{channel}{len(rows)}", channel, row,
+                                 images=[images[cell.name] for cell in row] if mirrored else []))
+        if mirrored:
+            place_centred(rows, centred, plain, quiet)
+    # Tracks along the top of a row keep the gates' stubs short, and the lowest row's tracks stay next to the pair
     for band in rows:
         band.offset = r.TAP_HEIGHT + r.TAP_TO_DEVICE
+        band.upside = band is not rows[0]
         band.right = place_row(band.cells, -TOP, tap_column)
 
     # Crossing bands between shields
@@ -636,16 +728,24 @@ def draw(circuit, shapes, extra):
     for one, other in mirror.pairs():
         holding = [position for position, band in enumerate(bands)
                    if band.mirrored and one in held[position] and other in held[position]]
+        # A net held on the left in one row and on the right in another crosses just above the lower row
+        ones = [position for position, band in enumerate(bands) if band.mirrored and one in held[position]]
+        others = [position for position, band in enumerate(bands) if band.mirrored and other in held[position]]
         if holding:
             crossing.append((min(holding), one, other))
+        elif ones and others:
+            crossing.append((min(ones + others), one, other))
     for lowest, one, other in sorted(crossing, reverse=True):
         if bands[lowest + 1].kind != "cross":
             bands.insert(lowest + 1, Band("cross", "cross", [], shield=ground))
         bands[lowest + 1].crossings.insert(0, (one, other))
     crossing = {net for _, one, other in crossing for net in (one, other)}
 
-    base = {cell.name: (cell.x, cell.via) for band in bands for cell in band.cells}
     halves = {band.name: inner_half(band) for band in rows if band.mirrored}
+    for band in rows:
+        for cell in band.middle:
+            halves[band.name] = max(halves[band.name], centre_cell(band, cell))
+    base = {cell.name: (cell.x, cell.via) for band in bands for cell in band.cells + band.middle}
     width = max([ring_right] + [2 * half for half in halves.values()]
                 + [band.right + r.RING for band in rows if not band.mirrored])
     width += width % 2
@@ -653,7 +753,7 @@ def draw(circuit, shapes, extra):
     while True:
         shift = place(bands, width, base, halves, ring_right, mirror, crossing, (ground, supply), tap_column)
         units, where = riser_units(bands, mirror, circuit.ports, (ground, supply))
-        if assign_columns(units, bands, width):
+        if assign_columns(units, bands, width, weight):
             break
         width += 2 * r.RISER_PITCH
     for port in circuit.ports:
@@ -717,7 +817,7 @@ def draw(circuit, shapes, extra):
     paint, labels, placed, fingers, routing = [], [], [], [], []
     for band in bands:
         base_y = band.y0 + band.offset
-        for cell in band.cells + band.images:
+        for cell in band.cells + band.images + band.middle:
             cell.y = base_y
             placed.append(cell)
             pads = cell.shape.pads
@@ -729,6 +829,8 @@ def draw(circuit, shapes, extra):
                     x0, x1 = cell.x + pads[0].x0, cell.via + r.VIA1 // 2 + r.VIA1_METAL
                 else:
                     x0, x1 = cell.via - r.VIA1 // 2 - r.VIA1_METAL, cell.x + pads[-1].x1
+                if cell in band.middle:
+                    x1 = width - x0
                 paint.append(("metal1", Box(x0, base_y + pads[0].y0, x1, base_y + pads[0].y1)))
         route_band(band, paint, routing)
 
@@ -799,7 +901,7 @@ def place(bands, width, base, halves, ring_right, mirror, crossing, supplies, ta
             delta = centre - halves[band.name]
         else:
             delta = (width - r.RING - band.right) // 2
-        for cell in band.cells:
+        for cell in band.cells + band.middle:
             x, via = base[cell.name]
             cell.x, cell.via = x + delta, None if via is None else via + delta
         if band.kind == "pair":
@@ -816,6 +918,11 @@ def place(bands, width, base, halves, ring_right, mirror, crossing, supplies, ta
                 image.x = width - cell.x - cell.shape.width
                 image.via = None if cell.via is None else width - cell.via
             pins += [Pin(mirror.net(pin.net), width - pin.x, pin.y, pin.along) for pin in pins]
+            for cell in band.middle:
+                pins += cell_pins(cell, band.offset)
+                # A centred cell's gate takes a via on either side, so that its net stays its own mirror image
+                if cell.via is not None:
+                    pins.append(Pin(cell.gates[0], width - cell.via, band.offset + cell.shape.pads[0].cy))
             for pin in pins:
                 if pin.net in crossing:
                     pin.part = "left" if pin.x < centre else "right"
@@ -839,7 +946,7 @@ def riser_units(bands, mirror, ports, supplies):
     # Nets fed from the plain rows
     driven, gated, plain = set(), set(), set()
     for band in bands:
-        for cell in band.cells + band.images:
+        for cell in band.cells + band.images + band.middle:
             if band.mirrored:
                 gated.update(cell.gates)
             if band.mirrored or band.kind == "pair":
@@ -887,7 +994,7 @@ def riser_units(bands, mirror, ports, supplies):
     return units, where
 
 
-def assign_columns(units, bands, width):
+def assign_columns(units, bands, width, weight):
     """Give each unit metal4 columns where its tracks grow least; units in separate bands may share a column.
 
     Columns lie at whole riser pitches from the centre line. Returns False when some unit finds no room."""
@@ -921,9 +1028,10 @@ def assign_columns(units, bands, width):
                     for pin in band.pins if riser.attaches(pin.wire))
         return xs[len(xs) // 2] if xs else centre
 
-    # The fed clock takes the centre line first, then short nets take the columns nearest their pins, and the
-    # supplies, whose tracks run the full width, take what is left
-    for unit in sorted(units, key=lambda u: (not u.fed, u.quiet, u.high - u.low, u.risers[0].net, u.risers[0].side)):
+    # The fed clock takes the centre line first, then the costly nets and short nets take the columns nearest their
+    # pins, and the supplies, whose tracks run the full width, take what is left
+    for unit in sorted(units, key=lambda u: (not u.fed, u.quiet, -weight.get(u.risers[0].net, 1), u.high - u.low,
+                                             u.risers[0].net, u.risers[0].side)):
         options = []
         if len(unit.risers) == 1:
             single = unit.risers[0]
@@ -964,18 +1072,18 @@ def image_wire(wire, mirror):
 
 
 def gather(band, columns):
-    """Every wire's pin and riser columns in one band."""
+    """Every wire's stub and riser columns in one band, each with how far the track must run past it."""
     found = {}
     for pin in band.pins:
-        found.setdefault(pin.wire, []).append(pin.x)
+        found.setdefault(pin.wire, []).append((pin.x, r.STUB_END))
     for wire, xs in columns.items():
-        found.setdefault(wire, []).extend(xs)
+        found.setdefault(wire, []).extend((x, r.TRACK_END) for x in xs)
     return found
 
 
-def wire_interval(xs, toward=0):
+def wire_interval(ends, toward=0):
     """A track's extent over its columns, lengthened to the metal3 area rule away from the centre line."""
-    low, high = min(xs) - r.TRACK_END, max(xs) + r.TRACK_END
+    low, high = min(x - end for x, end in ends), max(x + end for x, end in ends)
     short = int(r.METAL3_AREA / (r.TRACK * r.STEP) / r.STEP) + 1 - (high - low)
     if short > 0:
         if toward < 0:
@@ -1078,7 +1186,8 @@ def pack_crossing(band):
         if not xs:
             raise LayoutError(f"{band.name}: no riser reaches {wire}")
         band.tracks[wire] = row
-        band.spans[wire] = wire_interval(xs + reach if wire_part(wire).startswith("shield") else xs)
+        xs = xs + reach if wire_part(wire).startswith("shield") else xs
+        band.spans[wire] = wire_interval([(x, r.TRACK_END) for x in xs])
     band.count = len(order)
 
 

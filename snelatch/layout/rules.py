@@ -34,6 +34,8 @@ COLUMN_GAP = STUB + METAL2_SPACE + um(0.01)
 TRACK = VIA2 + 2 * VIA2_METAL3 + um(0.01)
 TRACK_PITCH = TRACK + METAL3_SPACE
 TRACK_END = VIA3 // 2 + VIA3_METAL3 + um(0.01)
+# A track ends closer past a stub, whose via2 needs less metal3 than a riser's via3
+STUB_END = VIA2 // 2 + VIA2_METAL3 + um(0.005)
 RISER = VIA3 + 2 * VIA3_METAL4 + um(0.01)
 RISER_PITCH = RISER + METAL4_SPACE
 

@@ -73,6 +73,13 @@ def find(circuit, plus, minus, fixed):
                 twins[one], twins[other] = other, one
                 progress = True
 
+    # A device between a net and its image, as an equalizer is, maps onto itself with source and drain exchanged
+    for one in circuit.transistors:
+        if one in twins or one.drain == one.source or nets.get(one.drain) != one.source:
+            continue
+        if nets.setdefault(one.gate, one.gate) == one.gate and nets.get(one.body, one.body) == one.body:
+            twins[one] = one
+
     sides, left = sided(circuit, plus, nets, twins)
     return Mirror(nets, twins, sides, left)
 

@@ -15,7 +15,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 TEMPLATE = HERE / "deck.sp"
 LIMITS = ROOT / "signoff" / "sar_comparator.limits.toml"
-SIZES = ROOT / "sizes" / "sar_comparator.json"
+SIZES = ROOT / "studies" / "first_cut" / "first_cut.json"
 OUTPUT = ROOT / "build" / "first_cut"
 
 PERIOD = 1562.5e-12
