@@ -347,6 +347,17 @@ def test_equalizers_sit_on_the_centre_line(first_cut_layout):
     assert middle["latch_equal_xy"].strips == ["x", "y"]
 
 
+def test_a_centred_cell_taller_than_its_row_stays_inside_its_band(tmp_path):
+    chosen = sizes.load(ROOT / "sizes" / "sar_comparator.json")
+    chosen["equal_out"] = dataclasses.replace(chosen["equal_out"], w=6.0)
+    circuit = flat(writer.write(chosen, plain=True))
+    layout = floorplan.build(circuit, devices.probe(floorplan.variants(circuit), tmp_path / "devices"))
+    middle = [(band, cell) for band in layout.bands for cell in band.middle]
+    assert any(cell.shape.height > max(other.shape.height for other in band.cells) for band, cell in middle)
+    for band, cell in middle:
+        assert band.y0 <= cell.y and cell.y + cell.shape.height <= band.top, cell.name
+
+
 def test_every_cell_on_the_latch_nodes_sits_in_the_two_rows_above_the_pair(first_cut_layout):
     _, layout = first_cut_layout
     rows = [band for band in layout.bands if band.kind in ("n", "p")]

@@ -806,7 +806,7 @@ def draw(circuit, shapes, extra):
             elif band.kind == "n" and below.kind == "p":
                 y = max(y, below.top + max(r.BAND_GAP, r.WELL_OVER_DEVICE + r.WELL_TO_TAP))
         band.y0 = y
-        cell_top = max((y + band.offset + cell.shape.height for cell in band.cells), default=y)
+        cell_top = max((y + band.offset + cell.shape.height for cell in band.cells + band.middle), default=y)
         band.top = max(cell_top, y + band.count * r.TRACK_PITCH - r.METAL3_SPACE)
         y = band.top + r.BAND_GAP
         if band.kind != "cross":
