@@ -73,6 +73,30 @@ Until the sizer exists, ``sizes/sar_comparator.json`` holds hand-picked sizes, a
 Layout
 ------
 
-The latch and the logic after it are drawn as mirror images about the centre line of the input pair, so that ``p`` and ``q``, ``x`` and ``y``, ``inp`` and ``inn``, the two claims and the two outputs each see the same wiring. Each transistor sits opposite its twin, a net and its image take the same track in every row and mirrored risers, and ``clki`` comes down a single riser on the centre line, so both halves see the same clock coupling and the same clock arrival. The lower row of the input pair is drawn upside down, which lets a half turn map the whole array onto itself with the sides exchanged, and every riser through the array runs its full height. The cross-coupled nodes and the outputs reach both halves, so each runs as one leg a side, and the legs meet in a crossing band between ``vss`` shield tracks. The clock buffer and the valid NAND stack have no twins and sit in plain rows at the top, where every track is widened to its own mirror image so that the output risers cross them alike. We do this because the first layout ran ``q`` beside ``clki`` and a claim, 1.6 fF to each that ``p`` did not see, and put 1.4 fF between ``x`` and ``outn`` against 0.4 fF between ``x`` and ``outp``. In the mirrored layout each pair of nets carries the same total capacitance in the netlist that signoff extracts, 16.8 fF on ``p`` and on ``q`` and 17.6 fF on ``x`` and on ``y``. The ports are labelled on their risers in the top cell, and so are ``x`` and ``y``, without ports, so that a bench can probe them on a netlist extracted from a layout that no longer matches the schematic.
+The latch and the logic after it are drawn as mirror images about the centre line of the input pair, so that ``p`` and ``q``, ``x`` and ``y``, ``inp`` and ``inn``, ``xb`` and ``yb`` and the two outputs each see the same wiring. Each transistor sits opposite its twin, a net and its image take the same track in every row and mirrored risers, and ``clk`` comes down a single riser on the centre line. The two equalizers join a net to its own image, so each is its own twin and sits on the centre line with a gate bar and a via on either side. Every transistor on ``x`` and ``y`` (the cross pair, the resets of ``x`` and ``y``, the equalizer and the first inverters) sits in the n row and the p row right above the pair, with the crossing band of ``x`` and ``y`` between them. The rows of the chain after the latch follow above. The lower row of the input pair is drawn upside down, which lets a half turn map the array onto itself with the sides exchanged. The ports are labelled on their risers in the top cell, and so are ``x`` and ``y``, without ports, so that a bench can probe them on a netlist extracted from a layout that no longer matches the schematic.
 
-On the first layout the search of the ``decision`` bench put the trip point at -19.6 mV at tt 27 C and 1.20 V, so a -1 mV input decided the wrong way there. On the mirrored layout the same bench finds +1.67 mV at tt 27 C and +1.06 mV at ss -40 C, both at 1.20 V (``signoff sim signoff/sar_comparator.toml decision --corner tt_27,ss_m40 --at vdd=1.2``, with 1 mohm input resistors that the bench has since raised to 1 ohm). A mirrored drawing does not give a mirrored extraction. The extracted netlist lumps the wiring capacitance of ``clki`` into four equal parts of 8.2 fF on four of its resistor nodes, and one of them sits behind the gate resistance of ``reset_y`` with none behind ``reset_x``, so ``y`` is released later than ``x``. With every wire resistor of the extracted netlist set to 1 mohm, the same deck run by hand with ngspice gives -0.25 mV at tt 27 C, 1.20 V. The mirrored layout takes 803 um2, against 670 um2 before, and its longer ``clki`` riser adds about 9 fF to that net. Its extracted netlist has 2863 resistors against 2286, and one ``decision`` run on it costs more than twice the CPU time (*Decision bench* in ``doc/`` gives the figures).
+The layout is 16.36 um by 59.47 um, 987 um2 by signoff's bounding box, and its abstract is ``views/sar_comparator.lef``. The table gives the wiring capacitance of the main nets in the netlist that ``signoff extract`` writes, summed over every capacitor on the net. Each net and its mirror image carry the same figure within 0.12 percent, and the two valid products within 0.4 percent.
+
+.. list-table:: Wiring capacitance, extracted
+   :header-rows: 1
+
+   * - net
+     - fF
+   * - ``x``, ``y``
+     - 17.9
+   * - ``clk``
+     - 28.8
+   * - ``p``, ``q``
+     - 24.7
+   * - pair's common source
+     - 18.4
+   * - ``xb``, ``yb``
+     - 17.8
+   * - ``xbb``, ``ybb``
+     - 13.8
+   * - ``outp``, ``outn``
+     - 18.4
+
+Most of it is not the transistors' own. Putting the latch rows beside the pair and the equalizers on the centre line took ``x`` from 37.5 to 14.5 fF and ``clk`` from 42.9 to 25.4 fF at the study's sizes (``push_pull_isolated``), and the stronger resets of the built sizes add back about 3 fF. The chain's nets cross most rows, because the valid gate's products tie ``xb``, ``ybb``, ``outp`` and ``clk`` together, and most of the capacitance of ``xb`` is to the full-width supply tracks of the rows it crosses.
+
+The first cut's layout taught us why the mirror matters. A first drawing ran ``q`` beside the internal clock and a claim, 1.6 fF to each that ``p`` did not see, and the ``decision`` bench put its trip point at -19.6 mV at tt 27 C and 1.20 V.

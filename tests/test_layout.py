@@ -349,7 +349,7 @@ def test_equalizers_sit_on_the_centre_line(first_cut_layout):
 
 def test_a_centred_cell_taller_than_its_row_stays_inside_its_band(tmp_path):
     chosen = sizes.load(ROOT / "sizes" / "sar_comparator.json")
-    chosen["equal_out"] = dataclasses.replace(chosen["equal_out"], w=6.0)
+    chosen["equal_out"] = dataclasses.replace(chosen["equal_out"], w=10.0)
     circuit = flat(writer.write(chosen, plain=True))
     layout = floorplan.build(circuit, devices.probe(floorplan.variants(circuit), tmp_path / "devices"))
     middle = [(band, cell) for band in layout.bands for cell in band.middle]

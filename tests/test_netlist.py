@@ -73,7 +73,7 @@ def test_first_cut_keeps_its_clock_buffer_and_has_no_equalizer(first_cut):
 def test_built_block_is_the_speed_study_choice():
     built = sizes.load(CHOSEN)
     assert built.structure == sizes.Structure("direct", "equalized", "push_pull_isolated")
-    study = sizes.load(ROOT / "studies" / "speed" / "attempts" / "push_pull_isolated.json")
+    study = sizes.load(ROOT / "studies" / "speed" / "attempts" / "push_pull_layout.json")
     assert dict(built) == dict(study)
     assert sizes.evaluate_phase(CHOSEN) == "high"
 
