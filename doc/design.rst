@@ -14,7 +14,7 @@ The block
      - description
    * - ``clk``
      - input
-     - SAR clock. High evaluates, low resets.
+     - SAR clock. High evaluates, low resets. About 98 fF at tt 27 C, 1.20 V, of which 28.8 fF is wiring (see *Blocks*).
    * - ``inp``, ``inn``
      - input
      - differential input, common mode 0.6 V
@@ -54,7 +54,7 @@ The netlist has one subcircuit a block, and the generator names them after it. T
 
 When ``inp`` is above ``inn`` the input device on the ``p`` side draws more current, so ``x`` falls, ``xb`` rises and ``xbb`` falls. ``xb`` pulls ``outn`` low through its NMOS and ``xbb`` pulls ``outp`` high through its PMOS, so both outputs are driven and the keeper only holds them through the reset phase. The keeper is weak enough for the drivers to overpower it at every corner, and strong enough to hold the outputs against leakage at 125 C. In reset ``x`` and ``y`` return to the supply, both first inverters go low and both second inverters high, and every driver is off.
 
-There is no clock buffer. The tail, the resets and the equalizers take ``clk`` straight from the pin, which puts about 46 fF on it at tt 27 C, 1.20 V on the schematic (the ``decision`` bench's ``clock_energy_fj`` of 66.3 fJ over VDD squared, ``studies/speed/results/push_pull_isolated.md``). The SAR's 500 ohm clock driver then gives a time constant of about 23 ps. The equalizers are what lets the latch reset within a 781 ps phase after a full-scale decision. Without them the native pair, which still sees the full-scale input in the first half of the reset, leaves ``p`` and ``q`` apart and the next 1 mV decision repeats the previous one.
+There is no clock buffer. The tail, the resets and the equalizers take ``clk`` straight from the pin, which puts about 69 fF on it at tt 27 C, 1.20 V on the schematic (the ``decision`` bench's ``clock_energy_fj`` of 99.8 fJ over VDD squared, ``studies/speed/results/push_pull_layout.md``), and the layout adds 28.8 fF of wiring. The SAR's 500 ohm clock driver then gives a time constant of about 49 ps. The equalizers are what lets the latch reset within a 781 ps phase after a full-scale decision. Without them the native pair, which still sees the full-scale input in the first half of the reset, leaves ``p`` and ``q`` apart and the next 1 mV decision repeats the previous one.
 
 Valid flag
 ----------
@@ -68,7 +68,7 @@ Fingers and sizes
 
 The sizes file gives each device role a model, a total width, a length and a finger count. The netlist writes every device as one finger of width W/nf with a multiplier of nf, in both ``m`` and ``mult``. We avoid ``nf`` above 1 because the kit's ngspice models can then give far too little drive (``studies/fingers``), and ``mult`` must follow ``m`` because the kit scales its mismatch draw by it. The layout may group the fingers as it likes, because LVS merges parallel devices.
 
-Until the sizer exists, ``sizes/sar_comparator.json`` holds hand-picked sizes, and ``make`` copies it to ``build/sizes/``, where the sizer will write its own. They are the speed study's chosen attempt (``studies/speed/attempts/push_pull_isolated.json``). The first cut that came before it, with a clock buffer, claims, a set-by-NMOS SR stage and a standard-threshold valid gate, decided only with a stretched clock (``studies/first_cut``).
+Until the sizer exists, ``sizes/sar_comparator.json`` holds hand-picked sizes, and ``make`` copies it to ``build/sizes/``, where the sizer will write its own. They are the speed study's ``push_pull_layout`` (``studies/speed/attempts/push_pull_layout.json``), its chosen structure ``push_pull_isolated`` with the resets and both inverters made stronger after the first extracted layout missed its reset at ss -40 C, 1.14 V. The first cut that came before it, with a clock buffer, claims, a set-by-NMOS SR stage and a standard-threshold valid gate, decided only with a stretched clock (``studies/first_cut``).
 
 Layout
 ------
@@ -98,5 +98,56 @@ The layout is 16.36 um by 59.47 um, 987 um2 by signoff's bounding box, and its a
      - 18.4
 
 Most of it is not the transistors' own. Putting the latch rows beside the pair and the equalizers on the centre line took ``x`` from 37.5 to 14.5 fF and ``clk`` from 42.9 to 25.4 fF at the study's sizes (``push_pull_isolated``), and the stronger resets of the built sizes add back about 3 fF. The chain's nets cross most rows, because the valid gate's products tie ``xb``, ``ybb``, ``outp`` and ``clk`` together, and most of the capacitance of ``xb`` is to the full-width supply tracks of the rows it crosses.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the ``decision`` bench on the extracted netlist (``signoff sim signoff/sar_comparator.toml decision --corner C --at vdd=V -j 1``) with the speed study's run of the same sizes on the schematic (``studies/speed/results/push_pull_layout.md``). The stage times are the study's, read from the bench's history files of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt 27 C, 1.20 V, schematic
+     - tt 27 C, 1.20 V, extracted
+     - ss -40 C, 1.14 V, schematic
+     - ss -40 C, 1.14 V, extracted
+   * - ``delay_ps``
+     - 809
+     - 1670
+     - 1056
+     - 3049
+   * - clock, latch and chain stages (ps)
+     - 188, 246, 376
+     - 261, 677, 732
+     - 194, 297, 565
+     - 277, 1591, 1180
+   * - ``tau_ps``
+     - 123
+     - 263
+     - 430
+     - no value, search steps unresolved in 10 ns
+   * - ``energy_fj``
+     - 530
+     - 683
+     - 406
+     - 429
+   * - ``clock_energy_fj``
+     - 100
+     - 147
+     - 68
+     - 110
+   * - ``residue_mv``
+     - 0.001
+     - 0.082
+     - 0.018
+     - 0.62
+   * - ``wrong_decisions`` at 640 MHz
+     - 0
+     - 1
+     - 0
+     - 2
+
+Every shift is well over 10 percent, and the wiring capacitance causes most of it. We ran the history and sequence parts of the bench's deck by hand on the extracted netlist twice more, once with every wiring capacitor removed and once with every wiring resistor set to 1 mohm. Without the capacitors the delay fell from 1670 to 908 ps at tt 27 C, 1.20 V and from 3049 to 1240 ps at ss -40 C, 1.14 V, and the clock's energy went back to 101 and 69 fJ. With the resistors shorted it fell only to 1451 and 2262 ps. The clock's extra 47 fJ at tt is the 28.8 fF of ``clk`` wiring charged to 1.20 V. The latch stage grows most, because ``x``, ``y``, ``p``, ``q`` and the common source all carry wiring, and at ss -40 C the regeneration that already runs in weak inversion slows in proportion. At ss -40 C the slower reset also leaves 0.6 mV between ``x`` and ``y``, and two of the 640 MHz decisions are wrong.
 
 The first cut's layout taught us why the mirror matters. A first drawing ran ``q`` beside the internal clock and a claim, 1.6 fF to each that ``p`` did not see, and the ``decision`` bench put its trip point at -19.6 mV at tt 27 C and 1.20 V.

@@ -12,4 +12,5 @@ Each row is one attempt from its results file. Delay, tau and energy are the wor
 | nor_chain | no value | 405.2 | 391.8 | no value | no value | 0 | 228.4 | 394.3 | no value |
 | push_pull | 1192 | no value | 447 | 1082 | 797.2 | 0 | 0 | 152 | 4.236 |
 | push_pull_isolated | 1230 | no value | 469.5 | 1101 | 804.7 | 0 | 0 | 0 | 4.286 |
+| push_pull_layout | 1211 | 430.2 | 529.9 | 1056 | 809.3 | 0 | 0 | 0 | 4.236 |
 | push_pull_sized | 1097 | 425 | 495.6 | 990.1 | 731.9 | 25.16 | 25.16 | 563.3 | 4.302 |
