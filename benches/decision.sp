@@ -1,10 +1,10 @@
 * sar_comparator decision bench
 .include "$ROOT/build/netlist/sar_comparator.phases.spice"
 .option klu
-* A shunt of 1e12 ohm on every node. On the extracted netlist of the push-pull structure at ss -40 C the
-* transient's first step failed with "timestep too small" on a vss node of the wiring network, in about
-* half the search runs, after an earlier run of the same deck. The shunt removed it.
-.option rshunt=1e12
+* A shunt of 1e10 ohm on every node, 0.12 nA at 1.20 V. On the extracted netlist of the push-pull structure
+* at ss and tt -40 C the transient's first step failed with "timestep too small" on a node of the wiring
+* network in most search runs after the first. 1e12 ohm cured ss -40 C but not tt -40 C, and 1e10 ohm cured both.
+.option rshunt=1e10
 
 * timeline
 * Cycle k evaluates from the source's 50 percent crossing mk for ek, then resets for one phase.

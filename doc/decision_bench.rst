@@ -77,14 +77,14 @@ The valid times are measured on the waveforms as straight lines between the simu
 
 Note that ngspice's ``reset`` clears a ``stop when`` condition. The deck therefore sets the history runs' stop after each ``reset``. Until the speed study found this, the history runs went on to the end of their 12 ns, and a structure whose ``valid`` falls in every reset, as the valid flag must, lost its delay because the post script read ``valid`` after that reset. The first cut was not affected, because its ``valid`` stays high into the reset. The study's probes of the ``push_pull`` structure showed both, and ``test_history_run_that_goes_on_into_the_reset`` and ``test_history_runs_set_their_stop_after_each_reset`` in ``tests/test_decision.py`` cover them. The post script also stops when the sequence does not hold exactly two complete 1 uV cycles, so ``valid_metastable_ps`` cannot read 0 for want of them.
 
-The deck also sets ``rshunt=1e12``. On the extracted netlist of the push-pull structure at ss -40 C, 1.14 V, about half the search runs stopped at their first time step with "timestep too small" on a ``vss`` node of the wiring network, after an earlier run of the same deck, and the shunt removed that in a by-hand repeat of the failing sequence of runs.
+The deck also sets ``rshunt=1e10``, a shunt to ground on every node that carries 0.12 nA at 1.20 V. On the extracted netlist of the push-pull structure at ss -40 C, 1.14 V and tt -40 C, 1.20 V most search runs after the first stopped at their first time step with "timestep too small" on a node of the wiring network. In by-hand repeats of the failing sequence of runs a 1e12 ohm shunt cured ss -40 C but not tt -40 C, and 1e10 ohm cured both.
 
 A step that does not resolve, a wrong decision, or a full-scale decision that is not made within its phase before a history phase makes the figure that rests on it ``nan``, and the post script prints a ``note:`` line with the reason. Signoff then reports the row as failed with no value. A missing or garbled file, a missing column or a search with no trip line stops the post script with an error, so the point cannot pass. The post script has its own tests on made-up waveforms in ``tests/test_decision.py``.
 
 Results on the first cut
 ------------------------
 
-The table gives the bench's figures at the 33 points of the binding rows, from the ``signoff run`` that ``.ci/run`` made on a clean clone of commit d607004. The first cut does not finish its reset within a 640 MHz phase at any point, so every stretched 1 mV phase starts with the latch still leaning towards the full-scale decision before it, and it decides the wrong way or not at all. The rows stay on ``signoff/pending`` until the structure of the speed study is built.
+The table gives the bench's figures at the 33 points of the binding rows, from the ``signoff run`` that ``.ci/run`` made on a clean clone of commit d607004. The first cut does not finish its reset within a 640 MHz phase at any point, so every stretched 1 mV phase starts with the latch still leaning towards the full-scale decision before it, and it decides the wrong way or not at all. The rows stayed on ``signoff/pending`` until the structure of the speed study was built. The block is now that structure, and *Extracted against schematic* in the design notes compares its extracted figures with the schematic.
 
 .. list-table::
    :header-rows: 1
