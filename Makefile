@@ -3,11 +3,11 @@ VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 CELL := sar_comparator
 
-.PHONY: all build venv sizes netlist layout signoff test pytest clean
+.PHONY: all build venv tables sizes netlist layout signoff test pytest clean
 
 all: build signoff
 
-build: venv netlist layout
+build: venv tables netlist layout
 
 # Hdl21 lives in a venv of its own
 venv: $(VENV)/.installed
@@ -16,6 +16,17 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV_PYTHON) -m pip install --quiet --upgrade pip
 	$(VENV_PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# Device tables and their plots. Every ngspice run has one thread, and JOBS of them run at once.
+JOBS ?= $(shell nproc)
+
+tables: build/tables/done
+
+build/tables/done: $(wildcard snelatch/devices/*.py) | venv
+	rm -rf build/tables build/plots
+	$(VENV_PYTHON) -m snelatch.devices tables build/tables --jobs $(JOBS)
+	$(VENV_PYTHON) -m snelatch.devices plots build/tables build/plots
 	touch $@
 
 # The sizer will write this file; until then it is the committed hand-picked cut
@@ -66,7 +77,7 @@ signoff: build
 
 test: build pytest signoff
 
-pytest: venv
+pytest: venv tables
 	$(VENV_PYTHON) -m pytest -q tests
 
 clean:

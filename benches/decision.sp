@@ -3,7 +3,9 @@
 .option klu
 * A shunt of 1e10 ohm on every node, 0.12 nA at 1.20 V. On the extracted netlist of the push-pull structure
 * at ss and tt -40 C the transient's first step failed with "timestep too small" on a node of the wiring
-* network in most search runs after the first. 1e12 ohm cured ss -40 C but not tt -40 C, and 1e10 ohm cured both.
+* network in most search runs after the first. In by-hand repeats of the failing sequence of runs 1e12 ohm
+* cured ss -40 C but not tt -40 C, and 1e10 ohm cured both. The complete runs at tt -40 C, 1.14 V and 1.17 V
+* on the extracted netlist still fail with "timestep too small" in the trip-point search, and signoff voids them.
 .option rshunt=1e10
 
 * timeline

@@ -77,7 +77,7 @@ The valid times are measured on the waveforms as straight lines between the simu
 
 Note that ngspice's ``reset`` clears a ``stop when`` condition. The deck therefore sets the history runs' stop after each ``reset``. Until the speed study found this, the history runs went on to the end of their 12 ns, and a structure whose ``valid`` falls in every reset, as the valid flag must, lost its delay because the post script read ``valid`` after that reset. The first cut was not affected, because its ``valid`` stays high into the reset. The study's probes of the ``push_pull`` structure showed both, and ``test_history_run_that_goes_on_into_the_reset`` and ``test_history_runs_set_their_stop_after_each_reset`` in ``tests/test_decision.py`` cover them. The post script also stops when the sequence does not hold exactly two complete 1 uV cycles, so ``valid_metastable_ps`` cannot read 0 for want of them.
 
-The deck also sets ``rshunt=1e10``, a shunt to ground on every node that carries 0.12 nA at 1.20 V. On the extracted netlist of the push-pull structure at ss -40 C, 1.14 V and tt -40 C, 1.20 V most search runs after the first stopped at their first time step with "timestep too small" on a node of the wiring network. In by-hand repeats of the failing sequence of runs a 1e12 ohm shunt cured ss -40 C but not tt -40 C, and 1e10 ohm cured both.
+The deck also sets ``rshunt=1e10``, a shunt to ground on every node that carries 0.12 nA at 1.20 V. On the extracted netlist of the push-pull structure at ss -40 C, 1.14 V and tt -40 C, 1.20 V most search runs after the first stopped at their first time step with "timestep too small" on a node of the wiring network. In by-hand repeats of the failing sequence of runs a 1e12 ohm shunt cured ss -40 C but not tt -40 C, and 1e10 ohm cured both. That holds for those repeats only. The complete runs of the bench on the extracted netlist at tt -40 C, 1.14 V and 1.17 V still fail with "timestep too small" in the trip-point search, and signoff voids them.
 
 A step that does not resolve, a wrong decision, or a full-scale decision that is not made within its phase before a history phase makes the figure that rests on it ``nan``, and the post script prints a ``note:`` line with the reason. Signoff then reports the row as failed with no value. A missing or garbled file, a missing column or a search with no trip line stops the post script with an error, so the point cannot pass. The post script has its own tests on made-up waveforms in ``tests/test_decision.py``.
 

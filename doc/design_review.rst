@@ -4,7 +4,7 @@ Design review of the comparator plan
 The design
 ----------
 
-``sar_comparator`` is a StrongARM latch with a native input pair, its own clock buffer, two claims, an SR output stage and a valid flag, sized today by a hand-picked first cut. The plan around it has the device tables, an equation sizer, the ``decision``, ``noise`` and ``offset`` benches, the layout and sign-off. This page keeps our own account of what the reviews of that plan found, what the design does about each finding, and which test or run covers it. So far the schematic netlist with its tests, the study of the valid flag and the ``decision`` bench are the parts of that coverage that exist. For everything else the table names the later step that will cover it, and the matching rows stay on ``signoff/pending`` until then.
+``sar_comparator`` is a StrongARM latch with a native input pair and PMOS equalizers, clocked by ``clk`` directly without a buffer, followed by two inverters on each latch node, push-pull output drivers with a weak keeper and a clocked valid flag. It is sized today by hand, with the speed study's ``push_pull_layout`` sizes. The first cut that came before it, with its own clock buffer, two claims and an SR output stage, is kept in ``studies/first_cut``. The plan around it has the device tables, an equation sizer, the ``decision``, ``noise`` and ``offset`` benches, the layout and sign-off. This page keeps our own account of what the reviews of that plan found, what the design does about each finding, and which test or run covers it. So far the schematic netlist with its tests, the study of the valid flag, the ``decision`` bench, the speed study, the layout with its extraction and the device tables are the parts of that coverage that exist. For everything else the table names the later step that will cover it, and the matching rows stay on ``signoff/pending`` until then.
 
 Faults of the design review
 ---------------------------
@@ -34,7 +34,7 @@ The first review found nine faults. The number of each row is the section of "De
      - The gate charge of a native input device differs by about 26 fC between reset and the end of evaluation, and the supply replaces it every cycle, about 62 fJ for the pair at 1.2 V. A model of node capacitance times VDD squared misses most of it.
      - ``energy`` fails, or the sizer finds no feasible size.
      - The tables store terminal charges at the reset and end-of-evaluation biases, and the energy model charges VDD times their change. Energy joins the acceptance comparison with a 10 percent margin.
-     - Not built yet. The device tables issue adds the charges, and the sizer and acceptance work adds ``make acceptance`` at tt and both extreme corners and a unit test of the charge model against the review's operating point. The first-cut study (``studies/first_cut``) already shows the row far out of reach for the first cut, at 488 to 1011 fJ a cycle over the corners with a 6 ns period.
+     - Partly. The device tables store the intrinsic gate, drain and source charges at every point (*Device tables* in ``doc/``). The sizer and acceptance work adds the energy model, ``make acceptance`` at tt and both extreme corners and a unit test of the charge model against the review's operating point. The first-cut study (``studies/first_cut``) already shows the row far out of reach for the first cut, at 488 to 1011 fJ a cycle over the corners with a 6 ns period.
    * - 4, the noise bench cannot reach the devices
      - Sign-off swaps the deck's cell for the flat extracted netlist, with renamed devices and split nets, so a plain deck cannot place a source at a device. Separately, ngspice 45's ``trnoise`` draws a new sequence on every run whatever the seed, while ``trrandom`` repeats under ``.option seed``.
      - The noise row cannot be measured, and a ``trnoise`` gate would be a random draw.
@@ -44,7 +44,7 @@ The first review found nine faults. The number of each row is the section of "De
      - The faults ran their rows at every corner after a rebuild and re-extraction, and the noise bench at 400 cycles cost about 110 s a run. The total came to 70 to 78 minutes on 2 cores.
      - CI runs past 60 minutes on 2 cores.
      - Per-run budgets for ``decision``, ``noise`` and ``offset``, one ngspice run for all table sweeps of a corner, the tail fault on the cold slow corners alone through ``delay_1mv_cold``, and a rebuild of this cell only for a sizes-file fault.
-     - Partly. ``delay_1mv_cold`` is in the locked specification and ``.ci/run`` prints its wall time. The CPU time of one ``decision`` run on the extracted netlist is recorded in *Decision bench* in ``doc/``, and it is well over the 20 s budget, so the row ``snelatch:decision_run_cost`` stays on ``signoff/pending``.
+     - Partly. ``delay_1mv_cold`` is in the locked specification and ``.ci/run`` prints its wall time. The CPU time of one ``decision`` run on the extracted netlist is recorded in *Decision bench* in ``doc/``, and it is well over the 20 s budget, so the row ``snelatch:decision_run_cost`` stays on ``signoff/pending``. ``make tables`` runs all sweeps of a corner, at its three temperatures, in one ngspice run, and its measured CPU time is over its budget (*Device tables*, row ``snelatch:tables_budget``).
    * - 6, the clock buffer is missing from the delay model
      - At ss and sf -40 C and 1.14 V a ``pfet_01v8`` last stage of 2 to 6 um takes 110 to 330 ps to drive the tail and reset gates, so a point predicted at 480 ps lands at 590 to 810 ps.
      - ``delay_1mv`` fails at the cold slow corners, and so does acceptance.
@@ -64,7 +64,7 @@ The first review found nine faults. The number of each row is the section of "De
      - ``subadc_pair`` uses the 5 V devices at 2.5 V and puts its native pair's source near 1.0 V, and the main pair integrates with its source at 0.45 to 0.55 V, all outside tables that stop at 1.25 V and a VSB of 0.3 V.
      - The sub-ADC pair cannot be sized.
      - Tables for ``nfet_g5v0d10v5`` and ``pfet_g5v0d10v5``, ``nfet_03v3_nvt`` swept to 2.5 V with VSB to 1.2 V, and the thin devices to a VSB of 0.6 V. A lookup outside a table is an error.
-     - Not built yet. The device tables issue adds a unit test that asks for a point just outside a table and must fail.
+     - Built. The tables sweep ``nfet_03v3_nvt`` and the 5 V devices to 2.6 V with a VSB up to 1.2 V, and the thin devices to 1.25 V with a VSB up to 0.6 V. ``tests/test_tables_lookup.py`` asks for a point just outside each bound of each axis, which must fail and name the table and the bound.
 
 Valid flag cases from a second review
 -------------------------------------
@@ -115,7 +115,7 @@ After the first cut missed the delay row at 640 MHz, the plan changed its clock 
      - A 10 fF pin at 1.20 V takes 12 fC on the rising edge and gives it back on the falling one, so charge times VDD counts nothing while the driver spends 14.4 fJ.
      - About a tenth of the energy row goes uncounted.
      - ``energy_fj`` adds the integral of the clock source's voltage times its current to VDD times the supply's charge.
-     - ``test_known_comparator`` in ``tests/test_decision.py`` checks the clock's part against a hand value, and *Second computation of tau and energy* in ``doc/`` compares it with the pin capacitance times VDD squared at tt 27 C, 1.20 V (18.1 fJ in the bench against 24.2 fJ by hand, with the 20 ps edges explaining the gap).
+     - ``test_known_comparator`` in ``tests/test_decision.py`` checks the clock's part against a hand value, and *Second computation of tau and energy* in ``doc/`` compares it with the pin capacitance times VDD squared at tt 27 C, 1.20 V (99.85 fJ in the bench against 104.25 fJ by hand for the built block, and 18.1 fJ against 24.2 fJ for the first cut, whose gap the 20 ps edges explain).
    * - 13, a native claim filter leaks when hot
      - ``nfet_03v3_nvt`` at L 0.9 um leaks 3.5 uA/um at ff 125 C and 4.8 uA/um at sf 125 C with its gate at 0 V, so a native filter that is off when cold can let a claim assert while both nodes fall together.
      - ``valid`` shows the stale decision at the hot corners.

@@ -24,12 +24,16 @@ ONE_MILLIVOLT = 1e-3
 EDGE = 20e-12
 CLOCK_RESISTOR = 500.0
 REPLAY_TOLERANCE = 0.01
+TIE_LIMIT = 1e-9
+HOLD_TOLERANCE = 0.05
 
-BLOCKS = ("xclock", "xlatch", "xclaims", "xsr", "xflag")
+BLOCKS = ("xlatch", "xbuffers", "xoutputs", "xflag")
 CROSS_N = "xlatch.xcross_np"
 CROSS_P = "xlatch.xcross_pp"
 PAIR = ("xlatch.xinput_p", "xlatch.xinput_n")
 CLOCK_PIN = "clk"
+LATCH = ("x", "y")
+COMMON = "xlatch.common"
 POINTS = ("metastable", "decided", "reset")
 TERMINALS = "dgsb"
 INTRINSIC = tuple(f"c{row}{column}" for row in TERMINALS for column in TERMINALS)
@@ -38,16 +42,18 @@ QUANTITIES = ("id", "gm", "gds", "gmbs", "qg") + INTRINSIC + tuple(name for name
 
 # Switched nodes, grouped by the supply that charges them
 GROUPS = {
-    "clock buffer": ("xclock.clkb", "clki"),
-    "latch and claims": ("x", "y", "xlatch.p", "xlatch.q", "xlatch.common", "claimp", "claimn"),
-    "SR stage and valid": ("outp", "outn", "xflag.outpb", "xflag.outnb", "xflag.productp", "xflag.productn",
-                           "xflag.stackp1", "xflag.stackp2", "xflag.stackn1", "xflag.stackn2", "xflag.lower",
-                           "valid"),
+    "latch": ("x", "y", "xlatch.p", "xlatch.q", COMMON),
+    "buffers": ("xb", "yb", "xbb", "ybb"),
+    "outputs": ("outp", "outn"),
+    "valid flag": ("xflag.productp", "xflag.productn", "xflag.productp_stack1", "xflag.productp_stack2",
+                   "xflag.productp_stack3", "xflag.productn_stack1", "xflag.productn_stack2",
+                   "xflag.productn_stack3", "xflag.valid_stack", "valid"),
 }
 METERS = {
-    "clock buffer": ("i(vclock_supply)",),
-    "latch and claims": ("i(vlatch_supply)", "i(vclaims_supply)"),
-    "SR stage and valid": ("i(vsr_supply)", "i(vflag_supply)"),
+    "latch": "i(vlatch_supply)",
+    "buffers": "i(vbuffers_supply)",
+    "outputs": "i(voutputs_supply)",
+    "valid flag": "i(vflag_supply)",
 }
 LOADED = ("outp", "outn")
 
@@ -139,6 +145,16 @@ def device_name(path, model):
     return f"{path}.m{model}"
 
 
+def check_netlist(devices):
+    """Every device and net that the decks and the arithmetic name must be in the netlist."""
+    missing = [path for path in (CROSS_N, CROSS_P) + PAIR if path not in devices]
+    nets = {net for _, terminals in devices.values() for net in terminals.values()}
+    named = (CLOCK_PIN,) + LATCH + tuple(net for group in GROUPS.values() for net in group)
+    missing += [net for net in named if net not in nets]
+    if missing:
+        raise CheckError(f"netlist: no {', '.join(missing)} in {TOP}, the built block's devices and nodes")
+
+
 def metered(cells):
     """The top cell with the vdd pin of each block brought out on its own port."""
     ports, members = cells[TOP]
@@ -195,9 +211,12 @@ def check_points(points, devices):
         raise CheckError("operating points: no admittance of the latch nodes at the metastable point")
     nodes = {point: points[point]["nodes"] for point in POINTS}
     try:
+        if abs(nodes["metastable"]["vtie#branch"]) > TIE_LIMIT:
+            raise CheckError(f"operating points: the tie of x to y carries {nodes['metastable']['vtie#branch']:.3g} A "
+                             "at the metastable point, so the latch is not symmetric")
         split = abs(nodes["metastable"]["xdut.x"] - nodes["metastable"]["xdut.y"])
         decided = nodes["decided"]["xdut.x"] < 0.05 and nodes["decided"]["xdut.y"] > SUPPLY - 0.05
-        reset = nodes["reset"]["xdut.clki"] < 0.05
+        reset = min(nodes["reset"]["xdut.x"], nodes["reset"]["xdut.y"]) > SUPPLY - 0.05
     except KeyError as error:
         raise CheckError(f"operating points: no voltage for {error}") from None
     if split > 1e-3 or not decided or not reset:
@@ -304,6 +323,11 @@ def gate_charge(model, charge):
     return -charge if "pfet" in model else charge
 
 
+def node_energy(high, low, travel, supply=SUPPLY):
+    """Energy drawn to restore a node, from the mean of its capacitances in the two clock phases."""
+    return (high + low) / 2 * supply * travel
+
+
 def rise(values, supply=SUPPLY):
     """Upward travel of a waveform clipped to the rails, the voltage that the supply restores on a node."""
     steps = np.diff(np.clip(np.asarray(values, dtype=float), 0.0, supply))
@@ -365,6 +389,7 @@ def tau_figures(devices, point):
     gm_n_degenerated = degenerated(gm_n, value(devices, point, CROSS_N, "gmbs"), source)
     return {
         "x_v": point["nodes"]["xdut.x"],
+        "tie": point["nodes"]["vtie#branch"],
         "gm_n": gm_n,
         "gm_p": gm_p,
         "losses": losses,
@@ -415,8 +440,7 @@ def worst_cycle(waves, supply=SUPPLY):
         level = np.interp(start, time, waves["v(difference)"])
         if 0.5 * ONE_MILLIVOLT < abs(level) < 2 * ONE_MILLIVOLT:
             clock = -integral(time, waves["v(source)"] * waves["i(vclock)"], start, stop)
-            supplies = sum(-supply * integral(time, waves[meter], start, stop)
-                           for meters in METERS.values() for meter in meters)
+            supplies = sum(-supply * integral(time, waves[meter], start, stop) for meter in METERS.values())
             found.append((supplies + clock, clock, start, stop))
     if len(found) != 2:
         raise CheckError(f"{WAVEFORMS}: {len(found)} cycles of 1 mV where 2 are needed")
@@ -435,22 +459,33 @@ def energy_figures(devices, points, waves, start, stop):
             load = LOAD if net in LOADED else 0.0
             high, low = evaluating[(net, net)] + load, resetting[(net, net)] + load
             travel = rise(window(time, waves[column(net)], start, stop)[1])
-            nodes.append((group, net, high, low, travel, (high + low) / 2 * SUPPLY * travel))
+            nodes.append((group, net, high, low, travel, node_energy(high, low, travel)))
     pair = [(path, value(devices, points["decided"], path, "qg"), value(devices, points["reset"], path, "qg"))
             for path in PAIR]
     pair_energy = sum(decided - reset for _, decided, reset in pair) * SUPPLY
     hand = {group: sum(part for owner, *_, part in nodes if owner == group) for group in GROUPS}
-    hand["latch and claims"] += pair_energy
+    hand["latch"] += pair_energy
     evaluating_only = {group: sum(high * SUPPLY * travel for owner, _, high, _, travel, _ in nodes if owner == group)
                        for group in GROUPS}
-    evaluating_only["latch and claims"] += pair_energy
-    metered = {group: sum(-SUPPLY * integral(time, waves[meter], start, stop) for meter in meters)
-               for group, meters in METERS.items()}
-    edges = [transition(time, waves[column("clki")], start, stop, rising) for rising in (True, False)]
+    evaluating_only["latch"] += pair_energy
+    metered = {group: -SUPPLY * integral(time, waves[meter], start, stop) for group, meter in METERS.items()}
+    edges = [transition(time, waves[column(CLOCK_PIN)], start, stop, rising) for rising in (True, False)]
     if None in edges:
-        raise CheckError(f"{WAVEFORMS}: clki does not rise and fall in the worst cycle")
+        raise CheckError(f"{WAVEFORMS}: clk does not rise and fall in the worst cycle")
     return {"nodes": nodes, "pair": pair, "pair_energy": pair_energy, "hand": hand, "metered": metered,
-            "evaluating_only": evaluating_only, "clki_edges": edges}
+            "evaluating_only": evaluating_only, "clock_edges": edges}
+
+
+def check_hold(points, waves, start):
+    """The reset point's hold on the common source against the replay's level where the worst cycle starts."""
+    held = points["reset"]["nodes"].get("held")
+    if held is None:
+        raise CheckError("operating points: no voltage for held, the reset point's level of the common source")
+    replay = float(np.interp(start, waves["time"], waves[column(COMMON)]))
+    if abs(held - replay) > HOLD_TOLERANCE:
+        raise CheckError(f"the reset point holds the common source at {held:.3f} V, where the replay's reset "
+                         f"leaves it at {replay:.3f} V before the worst cycle; set vheld in {OPERATING_POINTS}")
+    return held, replay
 
 
 def reset_levels(waves, net, supply=SUPPLY):
@@ -466,13 +501,14 @@ def report(devices, points, waves, bench):
         if abs(replay * 1e15 / bench[name] - 1) > REPLAY_TOLERANCE:
             raise CheckError(f"the replay's worst 1 mV cycle gives {replay * 1e15:.2f} fJ "
                              f"where the bench's {name} is {bench[name]:.2f} fJ")
+    held, replay_common = check_hold(points, waves, start)
     tau = tau_figures(devices, points["metastable"])
     clock = clock_figures(devices, points, waves, start, stop)
     energy = energy_figures(devices, points, waves, start, stop)
     femto, micro, pico = 1e15, 1e6, 1e12
 
     lines = ["tau at the metastable point (clk high, both inputs 0.6 V)",
-             f"  x = y = {tau['x_v']:.4f} V",
+             f"  x = y = {tau['x_v']:.4f} V, tie current {tau['tie']:.2g} A",
              f"  gm_n {tau['gm_n'] * micro:.1f} uS, gm_p {tau['gm_p'] * micro:.1f} uS, "
              f"gds_n + gds_p {tau['losses'] * micro:.1f} uS, input device gds at p {tau['source'] * micro:.0f} uS",
              f"  gm_n degenerated by the input device at p {tau['gm_n_degenerated'] * micro:.1f} uS",
@@ -494,8 +530,15 @@ def report(devices, points, waves, bench):
               f"mean {clock['c_clk'] * femto:.2f} fF",
               f"  C_clk VDD^2 {clock['hand'] * femto:.2f} fJ, bench clock_energy_fj {bench['clock_energy_fj']:.2f} fJ, "
               f"ratio {clock['hand'] * femto / bench['clock_energy_fj']:.2f}",
-              f"  first-stage gate charge, clk low to high {clock['gate_charge'] * femto:.2f} fC, "
+              f"  gate charge of the clocked devices, clk low to high {clock['gate_charge'] * femto:.2f} fC, "
               f"replay's pin charge per edge {clock['pin_charge'] * femto:.2f} fC",
+              "  devices on clk                 clk high (fF) clk low (fF)"]
+    high = dict(contributions(devices, points["metastable"]["devices"], CLOCK_PIN))
+    low = dict(contributions(devices, points["reset"]["devices"], CLOCK_PIN))
+    for path in high:
+        lines.append(f"    {path:28s} {high[path] * femto:13.2f} {low[path] * femto:12.2f}")
+    lines += [f"  clk 10 to 90 percent in the worst cycle, rise {energy['clock_edges'][0] * pico:.0f} ps, "
+              f"fall {energy['clock_edges'][1] * pico:.0f} ps",
               f"  replay's loss in the 500 ohm {clock['resistor'] * femto:.2f} fJ, "
               f"into the block {(replay_clock - clock['resistor']) * femto:.2f} fJ",
               f"  ramp loss for RC {CLOCK_RESISTOR * clock['c_clk'] * pico:.1f} ps and {EDGE * pico:.0f} ps edges "
@@ -504,19 +547,18 @@ def report(devices, points, waves, bench):
     lines += [f"energy of the worst 1 mV cycle, {start * pico:.1f} to {stop * pico:.1f} ps of the replay",
               f"  replay {total * femto:.2f} fJ with clock part {replay_clock * femto:.2f} fJ, "
               f"bench energy_fj {bench['energy_fj']:.2f} fJ, clock_energy_fj {bench['clock_energy_fj']:.2f} fJ",
-              "  node               C eval (fF) C reset (fF) rise (V) energy (fJ)"]
+              "  node                       C eval (fF) C reset (fF) rise (V) energy (fJ)"]
     for group in GROUPS:
         lines.append(f"  {group}")
         for owner, net, high, low, travel, part in energy["nodes"]:
             if owner == group:
-                lines.append(f"    {net:16s} {high * femto:11.2f} {low * femto:12.2f} {travel:8.3f} {part * femto:11.2f}")
+                lines.append(f"    {net:24s} {high * femto:11.2f} {low * femto:12.2f} {travel:8.3f} {part * femto:11.2f}")
     for path, decided, reset in energy["pair"]:
         lines.append(f"  {path} gate charge {decided * femto:.2f} fC decided, {reset * femto:.2f} fC in reset")
-    common = reset_levels(waves, "xlatch.common")
-    lines += [f"  native pair {energy['pair_energy'] * femto:.2f} fJ, "
-              f"common at the end of the reset phases {min(common):.3f} to {max(common):.3f} V",
-              f"  clki 10 to 90 percent, rise {energy['clki_edges'][0] * pico:.0f} ps, "
-              f"fall {energy['clki_edges'][1] * pico:.0f} ps",
+    common = reset_levels(waves, COMMON)
+    lines += [f"  native pair {energy['pair_energy'] * femto:.2f} fJ, common held at {held:.3f} V in reset, "
+              f"{replay_common:.3f} V where the worst cycle starts, "
+              f"{min(common):.3f} to {max(common):.3f} V at the end of every reset phase",
               "  group                hand (fJ) replay (fJ)  ratio"]
     for group in GROUPS:
         hand, metered = energy["hand"][group], energy["metered"][group]
@@ -528,8 +570,8 @@ def report(devices, points, waves, bench):
     lines += [f"  energy_hand {hand * femto:.2f} fJ, bench energy_fj {bench['energy_fj']:.2f} fJ, "
               f"ratio {hand * femto / bench['energy_fj']:.2f}",
               f"  with C from the evaluate point alone {alone * femto:.2f} fJ, "
-              f"ratio {alone * femto / bench['energy_fj']:.2f}, of which the clock buffer "
-              f"{energy['evaluating_only']['clock buffer'] * femto:.2f} fJ"]
+              f"ratio {alone * femto / bench['energy_fj']:.2f}, by group "
+              + ", ".join(f"{group} {part * femto:.2f} fJ" for group, part in energy["evaluating_only"].items())]
     return "\n".join(lines)
 
 
@@ -570,6 +612,7 @@ def main(argv=None):
         bench = read_figures(args.bench / "post.log", ("tau_ps", "energy_fj", "clock_energy_fj"))
         cells = subcircuits(NETLIST.read_text())
         devices = transistors(cells)
+        check_netlist(devices)
         folder = args.folder.resolve()
         prepare(folder, cells)
         simulate(folder)

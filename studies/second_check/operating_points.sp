@@ -13,49 +13,49 @@ vinp inp 0 0.6
 vinn inn 0 0.6
 xdut clk inp inn outp outn valid vdd vss sar_comparator
 
-* holds for the decided and reset points
-* Each hold is a resistor from a node below the instance to its level, open at 1e15 ohm until a point
-* closes it. In reset the common source is held where the bench's reset phases leave it, because in a
-* plain operating point it would float up to about 0.9 V and empty more of the pair's channel.
+* tie and holds
+* Left to itself the operating point of the built block settles with the latch decided, so a source
+* ties x to y for the metastable point and drives their difference in the AC analysis. It sets y a
+* supply above x for the decided point. Each hold is a resistor from a node below the instance to its
+* level, open at 1e15 ohm until a point closes it. In reset the common source is held at 0.78 V,
+* where the bench's reset phases leave it before a 1 mV decision. A plain operating point lets it
+* float higher and empties more of the pair's channel. check.py holds this level to the replay's.
+vtie xdut.x xdut.y dc 0 ac 0
 rholdx xdut.x 0 1e15
-rholdy xdut.y vdd 1e15
 rholdcommon xdut.xlatch.common held 1e15
-vheld held 0 0.5
+vheld held 0 0.78
 
-* differential injection into x and y, used at the metastable point only
-iinjectx 0 xdut.x dc 0 ac 0
-iinjecty xdut.y 0 dc 0 ac 0
-
-* The SR stage holds a decision, as it does between cycles, instead of settling at its balanced point
+* The output keeper holds a decision, as it does between cycles, instead of settling at its balanced point
 .nodeset v(outp)=0 v(outn)=1.2
 
 .control
 set num_threads=1
 
 * every transistor of the netlist, which check.py holds to the netlist's own list
-set devices = ( xclock.xfirst_n.msky130_fd_pr__nfet_01v8_lvt xclock.xfirst_p.msky130_fd_pr__pfet_01v8_lvt
-+ xclock.xlast_n.msky130_fd_pr__nfet_01v8_lvt xclock.xlast_p.msky130_fd_pr__pfet_01v8_lvt
-+ xlatch.xtail.msky130_fd_pr__nfet_01v8_lvt
+set devices = ( xlatch.xtail.msky130_fd_pr__nfet_01v8_lvt
 + xlatch.xinput_p.msky130_fd_pr__nfet_03v3_nvt xlatch.xinput_n.msky130_fd_pr__nfet_03v3_nvt
 + xlatch.xcross_np.msky130_fd_pr__nfet_01v8_lvt xlatch.xcross_nn.msky130_fd_pr__nfet_01v8_lvt
 + xlatch.xcross_pp.msky130_fd_pr__pfet_01v8_lvt xlatch.xcross_pn.msky130_fd_pr__pfet_01v8_lvt
 + xlatch.xreset_p.msky130_fd_pr__pfet_01v8_lvt xlatch.xreset_q.msky130_fd_pr__pfet_01v8_lvt
 + xlatch.xreset_x.msky130_fd_pr__pfet_01v8_lvt xlatch.xreset_y.msky130_fd_pr__pfet_01v8_lvt
-+ xclaims.xclaimp_n.msky130_fd_pr__nfet_01v8_lvt xclaims.xclaimp_p.msky130_fd_pr__pfet_01v8_lvt
-+ xclaims.xclaimn_n.msky130_fd_pr__nfet_01v8_lvt xclaims.xclaimn_p.msky130_fd_pr__pfet_01v8_lvt
-+ xsr.xoutn_claim_n.msky130_fd_pr__nfet_01v8_lvt xsr.xoutn_keep_n.msky130_fd_pr__nfet_01v8
-+ xsr.xoutn_keep_p.msky130_fd_pr__pfet_01v8_lvt
-+ xsr.xoutp_claim_n.msky130_fd_pr__nfet_01v8_lvt xsr.xoutp_keep_n.msky130_fd_pr__nfet_01v8
-+ xsr.xoutp_keep_p.msky130_fd_pr__pfet_01v8_lvt
-+ xflag.xsense_outp_n.msky130_fd_pr__nfet_01v8 xflag.xsense_outp_p.msky130_fd_pr__pfet_01v8_lvt
-+ xflag.xsense_outn_n.msky130_fd_pr__nfet_01v8 xflag.xsense_outn_p.msky130_fd_pr__pfet_01v8_lvt
-+ xflag.xproductp_own_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductp_other_n.msky130_fd_pr__nfet_01v8_lvt
-+ xflag.xproductp_claim_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductp_own_p.msky130_fd_pr__pfet_01v8
-+ xflag.xproductp_other_p.msky130_fd_pr__pfet_01v8 xflag.xproductp_claim_p.msky130_fd_pr__pfet_01v8
-+ xflag.xproductn_own_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductn_other_n.msky130_fd_pr__nfet_01v8_lvt
-+ xflag.xproductn_claim_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductn_own_p.msky130_fd_pr__pfet_01v8
-+ xflag.xproductn_other_p.msky130_fd_pr__pfet_01v8 xflag.xproductn_claim_p.msky130_fd_pr__pfet_01v8
-+ xflag.xvalid_p_n.msky130_fd_pr__nfet_01v8 xflag.xvalid_n_n.msky130_fd_pr__nfet_01v8
++ xlatch.xequal_xy.msky130_fd_pr__pfet_01v8_lvt xlatch.xequal_pq.msky130_fd_pr__pfet_01v8_lvt
++ xbuffers.xbuffer_x_n.msky130_fd_pr__nfet_01v8_lvt xbuffers.xbuffer_x_p.msky130_fd_pr__pfet_01v8_lvt
++ xbuffers.xbuffer_y_n.msky130_fd_pr__nfet_01v8_lvt xbuffers.xbuffer_y_p.msky130_fd_pr__pfet_01v8_lvt
++ xbuffers.xsecond_x_n.msky130_fd_pr__nfet_01v8_lvt xbuffers.xsecond_x_p.msky130_fd_pr__pfet_01v8_lvt
++ xbuffers.xsecond_y_n.msky130_fd_pr__nfet_01v8_lvt xbuffers.xsecond_y_p.msky130_fd_pr__pfet_01v8_lvt
++ xoutputs.xoutp_drive_p.msky130_fd_pr__pfet_01v8_lvt xoutputs.xoutp_drive_n.msky130_fd_pr__nfet_01v8_lvt
++ xoutputs.xoutp_keep_p.msky130_fd_pr__pfet_01v8_lvt xoutputs.xoutp_keep_n.msky130_fd_pr__nfet_01v8_lvt
++ xoutputs.xoutn_drive_p.msky130_fd_pr__pfet_01v8_lvt xoutputs.xoutn_drive_n.msky130_fd_pr__nfet_01v8_lvt
++ xoutputs.xoutn_keep_p.msky130_fd_pr__pfet_01v8_lvt xoutputs.xoutn_keep_n.msky130_fd_pr__nfet_01v8_lvt
++ xflag.xproductp_clock_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductp_claim_n.msky130_fd_pr__nfet_01v8_lvt
++ xflag.xproductp_loser_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductp_own_n.msky130_fd_pr__nfet_01v8_lvt
++ xflag.xproductp_claim_p.msky130_fd_pr__pfet_01v8_lvt xflag.xproductp_loser_p.msky130_fd_pr__pfet_01v8_lvt
++ xflag.xproductp_own_p.msky130_fd_pr__pfet_01v8_lvt xflag.xproductp_clock_p.msky130_fd_pr__pfet_01v8_lvt
++ xflag.xproductn_clock_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductn_claim_n.msky130_fd_pr__nfet_01v8_lvt
++ xflag.xproductn_loser_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductn_own_n.msky130_fd_pr__nfet_01v8_lvt
++ xflag.xproductn_claim_p.msky130_fd_pr__pfet_01v8_lvt xflag.xproductn_loser_p.msky130_fd_pr__pfet_01v8_lvt
++ xflag.xproductn_own_p.msky130_fd_pr__pfet_01v8_lvt xflag.xproductn_clock_p.msky130_fd_pr__pfet_01v8_lvt
++ xflag.xvalid_p_n.msky130_fd_pr__nfet_01v8_lvt xflag.xvalid_n_n.msky130_fd_pr__nfet_01v8_lvt
 + xflag.xvalid_p_p.msky130_fd_pr__pfet_01v8_lvt xflag.xvalid_n_p.msky130_fd_pr__pfet_01v8_lvt )
 
 * small-signal quantities, terminal capacitances and gate charge
@@ -75,18 +75,19 @@ end
 destroy all
 
 * admittance of one latch node to the differential ground at 1 GHz
-alter iinjectx acmag = 1
-alter iinjecty acmag = 1
+* The tie drives x against y, and half its voltage falls on each node.
+alter vtie acmag = 1
 ac lin 1 1g 1g
-let admittance = 2 / (v(xdut.x) - v(xdut.y))
+let admittance = -2 * i(vtie) / (v(xdut.x) - v(xdut.y))
 let capacitance = imag(admittance) / (2 * pi * real(frequency))
 let conductance = real(admittance)
 echo "differential $&capacitance $&conductance"
 destroy all
 
 * end of evaluation, decided with x low
+alter vtie acmag = 0
+alter vtie dc = -1.2
 alter rholdx = 1
-alter rholdy = 1
 op
 echo "point decided"
 print all
@@ -99,8 +100,8 @@ end
 destroy all
 
 * reset, the clock pin low
+alter vtie dc = 0
 alter rholdx = 1e15
-alter rholdy = 1e15
 alter rholdcommon = 1
 alter vclock dc = 0
 op

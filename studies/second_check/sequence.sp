@@ -8,19 +8,20 @@ Energy of sar_comparator in the decision bench's 640 MHz sequence, one supply a 
 .temp 27
 .option seed=1
 .option klu
+.option rshunt=1e10
 
 .param vdd=1.2 phase=781.25p edge=20p first=100p
 
 * the bench's 640 MHz sequence
 * 1 mV decisions after full-scale ones of the opposite sign, then 1 uV after either sign. The timeline,
-* the step limit and the stop time are the bench's, and check.py holds the replay to its energy figures.
+* the shunt, the input resistors, the step limit and the stop time are the bench's, and check.py holds
+* the replay to its energy figures.
 .param v1={-vdd} v2=1m v3={vdd} v4=-1m v5={-vdd} v6=1u v7={vdd} v8=1u
 
 * supplies
-vclock_supply supply_clock 0 {vdd}
 vlatch_supply supply_latch 0 {vdd}
-vclaims_supply supply_claims 0 {vdd}
-vsr_supply supply_sr 0 {vdd}
+vbuffers_supply supply_buffers 0 {vdd}
+voutputs_supply supply_outputs 0 {vdd}
 vflag_supply supply_flag 0 {vdd}
 vground vss 0 0
 
@@ -39,14 +40,16 @@ vpattern difference 0 pwl(0 {v1}
 + {first+11.5*phase-edge/2} {v6} {first+11.5*phase+edge/2} {v7}
 + {first+13.5*phase-edge/2} {v7} {first+13.5*phase+edge/2} {v8})
 vcommon common 0 0.6
-einp inp common difference 0 0.5
-einn inn common difference 0 -0.5
+esourcep sourcep common difference 0 0.5
+esourcen sourcen common difference 0 -0.5
+rinp sourcep inp 1
+rinn sourcen inn 1
 
-xdut clk inp inn outp outn valid supply_clock supply_latch supply_claims supply_sr supply_flag vss
+xdut clk inp inn outp outn valid supply_latch supply_buffers supply_outputs supply_flag vss
 + sar_comparator_metered
 cloadp outp 0 10f
 cloadn outn 0 10f
-.ic v(outp)=0 v(outn)={vdd}
+.nodeset v(outp)=0 v(outn)={vdd}
 
 .control
 set num_threads=1
@@ -54,13 +57,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 1p 12.7n 0 10p
-wrdata sequence.txt v(source) i(vclock) i(vclock_supply) i(vlatch_supply) i(vclaims_supply)
-+ i(vsr_supply) i(vflag_supply) v(difference) v(clk) v(xdut.xclock.clkb) v(xdut.clki)
-+ v(xdut.x) v(xdut.y) v(xdut.xlatch.p) v(xdut.xlatch.q) v(xdut.xlatch.common)
-+ v(xdut.claimp) v(xdut.claimn) v(outp) v(outn)
-+ v(xdut.xflag.outpb) v(xdut.xflag.outnb) v(xdut.xflag.productp) v(xdut.xflag.productn)
-+ v(xdut.xflag.stackp1) v(xdut.xflag.stackp2) v(xdut.xflag.stackn1) v(xdut.xflag.stackn2)
-+ v(xdut.xflag.lower) v(valid)
+wrdata sequence.txt v(source) i(vclock) i(vlatch_supply) i(vbuffers_supply) i(voutputs_supply)
++ i(vflag_supply) v(difference) v(clk) v(xdut.x) v(xdut.y) v(xdut.xlatch.p) v(xdut.xlatch.q)
++ v(xdut.xlatch.common) v(xdut.xb) v(xdut.yb) v(xdut.xbb) v(xdut.ybb) v(outp) v(outn)
++ v(xdut.xflag.productp) v(xdut.xflag.productn) v(xdut.xflag.productp_stack1)
++ v(xdut.xflag.productp_stack2) v(xdut.xflag.productp_stack3) v(xdut.xflag.productn_stack1)
++ v(xdut.xflag.productn_stack2) v(xdut.xflag.productn_stack3) v(xdut.xflag.valid_stack) v(valid)
 .endc
 
 .end

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` creates the venv, writes the netlist from the sizes file, draws the layout and runs `signoff run signoff/sar_comparator.toml`. `make test` builds everything that `make` builds, then runs pytest and `signoff run`.
+`make` creates the venv, builds the device tables, writes the netlist from the sizes file, draws the layout and runs `signoff run signoff/sar_comparator.toml`. `make test` builds everything that `make` builds, then runs pytest and `signoff run`.
 
 ## Tools
 
@@ -33,3 +33,7 @@ The project needs these tools on the machine. `.ci/run` checks for them and inst
 Hdl21 (`hdl21` and `sky130-hdl21` 7.0.0) writes every netlist, and we run ngspice ourselves in batch mode with our own decks. Hdl21's own simulation interface is not used, because `vlsirtools` 7.0.0 cannot read the raw files of ngspice 45: it stops with "Invalid flags" on the `Command:` line of the raw header. Where the venv is absent, `snelatch.netlist` falls back to plain SPICE templates that write the same devices, and a test holds the two equal device by device.
 
 Each transistor is written as one finger with a multiplier (`m` and `mult`), because the kit's ngspice models can give far too little drive for `nf` above 1 (`studies/fingers`).
+
+## Device tables
+
+`make tables` sweeps the seven devices in batch ngspice at the five corners and three temperatures, fits their mismatch from the kit's `_mm` sections, and writes NumPy archives to `build/tables/` and plots to `build/plots/`. `snelatch.devices.tables` looks the values up and refuses any point outside a table. The method, the results and the run cost are in *Device tables* in `doc/`. `JOBS` sets how many ngspice runs go at once (one thread each), and the plots need matplotlib, which the venv installs.
