@@ -234,7 +234,7 @@ A point outside a table is a ``BoundError`` that names the archive, the axis, th
 Run cost
 --------
 
-``/usr/bin/time make tables JOBS=8`` on a clean clone of commit 62ce601, with the venv already built, took 608 s of user CPU and 55 s of system CPU, 117 s wall on this 8-core machine, against the architecture's 4 CPU minutes. The venv has its own line in the CI budget and is not counted here. Run one at a time with two others beside it, a sweep deck took 36 s and a mismatch deck 84 s, of which 57 s went into reading its netlist before any analysis. Five mismatch decks therefore spend about 285 s reading alone, more than the whole budget, with 200 instances at each of 28 points as the issue asks. The row ``snelatch:tables_budget`` stays on ``signoff/pending``.
+``/usr/bin/time make tables JOBS=8`` on a clean clone of commit 62ce601, with the venv already built, took 608 s of user CPU and 55 s of system CPU, 117 s wall on this 8-core machine, against the architecture's 4 CPU minutes. The venv has its own line in the CI budget and is not counted here. Run one at a time with two others beside it, a sweep deck took 36 s and a mismatch deck 84 s, of which 57 s went into reading its netlist before any analysis. Five mismatch decks therefore spend about 285 s reading alone, more than the whole budget, with 200 instances at each of 28 points as the issue asks. Dropping the area and contact parameters from the mismatch instances did not shorten the reading (62 s, measured while a CI run shared the machine), so we take the time to be spent on the kit's subcircuit and models of each instance. The row ``snelatch:tables_budget`` stays on ``signoff/pending``.
 
 Three changes brought the cost down to this. The first deck held one instance per bias, 744 in all, and took 34 s for one corner and temperature. Sweeping the sources with ``dc`` and ``alter`` on 24 instances, with ``.option bypass=1`` and the three temperatures in one run, brought a corner to 29 s. Against a run without bypass, the current, gm, gds, cgg and gate charge moved by less than 0.02 percent wherever the current was above 0.1 pA (thick devices at tt 27 C). The mismatch deck ran for over 12 minutes with its instances inside a subcircuit, and for 385 s at the top level with every source and body on one node ``vss``. With sources and bodies on ground it takes the figures above. We have not found out which part of ngspice slows down on the shared node. Writing w and l as bare numbers made the reading about three times faster, and the kit's own ``ngbehavior=hsa`` setting, written to the mismatch run folders' ``.spiceinit``, about four times.
 
