@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-RESOLUTION = 0.1e-6
+RESOLUTION = 1e-6
 TAU_STEPS = 4
 SMALL_INPUT = 10e-6
 MICROVOLT_CYCLES = 2
@@ -59,18 +59,17 @@ def number(text, where):
     return value
 
 
-def read_waves(path, kind):
-    """The columns that wrdata wrote, by their short names, with a check that each one needed is there."""
+def read_columns(path, needed=()):
+    """Every column that wrdata wrote, by its vector name in lower case, with a check that each needed one is there."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
     except OSError as error:
         raise BenchError(f"{path.name}: {error.strerror}") from None
     if len(lines) < 3:
         raise BenchError(f"{path.name}: no waveform rows")
-    header = lines[0].split()
-    names = [COLUMNS.get(name.lower(), name.lower()) for name in header]
-    missing = [name for name in ("time",) + NEEDED[kind] if name not in names]
+    names = [name.lower() for name in lines[0].split()]
+    missing = [name for name in ("time", *needed) if name not in names]
     if missing:
         raise BenchError(f"{path.name}: no column {', '.join(missing)}")
     rows = []
@@ -80,10 +79,19 @@ def read_waves(path, kind):
             raise BenchError(f"{path.name}:{count}: {len(fields)} fields where the header has {len(names)}")
         rows.append([number(field, f"{path.name}:{count}") for field in fields])
     table = np.array(rows)
-    waves = {name: table[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(waves["time"]) <= 0):
+    columns = {name: table[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(columns["time"]) <= 0):
         raise BenchError(f"{path.name}: time does not increase")
-    return waves
+    return columns
+
+
+def read_waves(path, kind):
+    """The columns of one of the bench's own files, by their short names."""
+    short = {COLUMNS.get(name, name): values for name, values in read_columns(path).items()}
+    missing = [name for name in NEEDED[kind] if name not in short]
+    if missing:
+        raise BenchError(f"{Path(path).name}: no column {', '.join(missing)}")
+    return short
 
 
 def read_search(log):
@@ -101,6 +109,28 @@ def read_search(log):
     if not steps or len(trips) != 1:
         raise BenchError(f"{Path(log).name}: {len(steps)} search lines and {len(trips)} trip lines")
     return steps, trips[0]
+
+
+def read_figures(path, names):
+    """Figures ({name: value, None for nan}) and notes of a log of what main printed, which must hold every name."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
+    figures, notes = {}, []
+    for count, line in enumerate(lines, 1):
+        line = line.strip()
+        if line.startswith("note:"):
+            notes.append(line[len("note:"):].strip())
+        elif match := re.fullmatch(r"(\w+) = (\S+)", line):
+            figures[match[1]] = None if match[2] == "nan" else number(match[2], f"{path}:{count}")
+        elif line:
+            raise BenchError(f"{path}:{count}: not a figure or a note: {line!r}")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{path}: no figure {', '.join(missing)}")
+    return figures, notes
 
 
 # Waveform arithmetic
@@ -376,12 +406,18 @@ def measure(folder, vdd):
         if abs(level) >= SMALL_INPUT and decided(sequence, stop, vdd) != np.sign(level):
             wrong += 1
         if 0.5 * ONE_MILLIVOLT < abs(level) < 2 * ONE_MILLIVOLT:
-            energies.append((*cycle_energy(sequence, vdd, start, stop), level))
+            # A cycle that decides nothing is cheap, so it gives no energy figure
+            _, reason = decision_time(sequence, vdd, int(np.sign(level)), start, end)
+            if reason:
+                notes.append(f"energy: the 1 mV cycle at {start * 1e12:.0f} ps did not decide within its phase, {reason}")
+                energies.append((None, None))
+            else:
+                energies.append(cycle_energy(sequence, vdd, start, stop))
     if len(energies) != 2:
         raise BenchError(f"sequence: {len(energies)} cycles of 1 mV where 2 are needed")
-    total, clock, _ = max(energies)
-    figures["energy_fj"] = total * 1e15
-    figures["clock_energy_fj"] = clock * 1e15
+    total, clock = (None, None) if (None, None) in energies else max(energies)
+    figures["energy_fj"] = None if total is None else total * 1e15
+    figures["clock_energy_fj"] = None if clock is None else clock * 1e15
     figures["wrong_decisions"] = wrong
     notes += [f"sequence: {wrong} of the 640 MHz decisions of 10 uV or more were wrong at the next edge"] * bool(wrong)
 

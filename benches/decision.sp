@@ -1,18 +1,19 @@
 * sar_comparator decision bench
 .include "$ROOT/build/netlist/sar_comparator.phases.spice"
-.option klu
-* A shunt of 1e10 ohm on every node, 0.12 nA at 1.20 V. On the extracted netlist of the push-pull structure
-* at ss and tt -40 C the transient's first step failed with "timestep too small" on a node of the wiring
-* network in most search runs after the first. In by-hand repeats of the failing sequence of runs 1e12 ohm
-* cured ss -40 C but not tt -40 C, and 1e10 ohm cured both. The complete runs at tt -40 C, 1.14 V and 1.17 V
-* on the extracted netlist still fail with "timestep too small" in the trip-point search, and signoff voids them.
-.option rshunt=1e10
+* solver
+* KLU takes a pivot only if it is at least a tenth of the largest in its column. With its default of
+* a thousandth, the round-off that the extracted netlist's 0.1 ohm wires, megaohm substrate paths and
+* floating nodes left in the factors stopped some runs at their first time steps with "timestep too
+* small" (tt -40 C). A tenth gave the same figures as ngspice's own Sparse solver at tt 27 C, 1.20 V.
+* No shunt goes on the nodes, because the 1e10 ohm one that was tried against those failures moved
+* the trip point by 13 uV and kickback by 8 percent there.
+.option klu pivrel=0.1
 
 * timeline
 * Cycle k evaluates from the source's 50 percent crossing mk for ek, then resets for one phase.
 * The pattern input vk of cycle k is a differential voltage. The defaults are the single
 * stretched cycle of the trip-point search and the tau steps.
-.param phase=781.25p edge=20p m1=100p rin=1
+.param phase=781.25p edge=20p m1=100p rin=1 common=0.6
 .param e1=10n e2=781.25p e3=781.25p e4=781.25p e5=781.25p e6=781.25p e7=781.25p e8=781.25p
 .param v1=0 v2=0 v3=0 v4=0 v5=0 v6=0 v7=0 v8=0
 .param m2={m1+e1+phase} m3={m2+e2+phase} m4={m3+e3+phase} m5={m4+e4+phase}
@@ -35,8 +36,8 @@ vclock source 0 pwl(0 {(1-evaluate_high)*vdd}
 + {m9-edge/2} {(1-evaluate_high)*vdd} {m9+edge/2} {evaluate_high*vdd})
 rclock source clk 500
 
-* inputs about the 0.6 V common mode
-* The pattern steps in the middle of each reset phase, and vtrim adds the search's own input.
+* inputs about the common mode, 0.6 V unless the run sets common
+* The pattern steps in the middle of each reset phase, and btrim adds the search's own input.
 vpattern pattern 0 pwl(0 {v1}
 + {m2-phase/2-edge/2} {v1} {m2-phase/2+edge/2} {v2}
 + {m3-phase/2-edge/2} {v2} {m3-phase/2+edge/2} {v3}
@@ -45,8 +46,13 @@ vpattern pattern 0 pwl(0 {v1}
 + {m6-phase/2-edge/2} {v5} {m6-phase/2+edge/2} {v6}
 + {m7-phase/2-edge/2} {v6} {m7-phase/2+edge/2} {v7}
 + {m8-phase/2-edge/2} {v7} {m8-phase/2+edge/2} {v8})
-vtrim difference pattern dc 0
-vcommon common 0 0.6
+* btrim is 0 V in the operating point and ramps to vlevel over 20 ps halfway through the first
+* reset, so every search and tau run starts from the same operating point whatever its input. With
+* the input in the operating point, the long_tail layout at fs -40 C failed gmin and source stepping
+* at one level, and ngspice then ran on for many minutes.
+vlevel level 0 dc 0
+btrim difference pattern v=v(level)*min(max((time-{m1/2})/{edge},0),1)
+vcommon common 0 {common}
 esourcep sourcep common difference 0 0.5
 esourcen sourcen common difference 0 -0.5
 * The inputs see 1 ohm outside the kickback run. Against the pin's 100 fF a milliohm made a pole so
@@ -71,6 +77,7 @@ bdone done 0 v=min(v(valid),abs(v(outp)-v(outn)))/v(vdd)
 barmed armed 0 v=v(done)*u(time-{m2})
 
 .control
+set num_threads=1
 * Every run takes steps of at most 10 ps. On the schematic at tt that kept tau and energy within
 * 0.3 percent of 2 ps steps and the clock's part of the energy within 4 percent. The search and the
 * tau steps must also share their step limit, because on the extracted netlist at tt 27 C, 1.20 V
@@ -87,16 +94,20 @@ destroy all
 
 * trip point
 * Each search run stops once the latch nodes are half a supply apart, and prints its input, the
-* side taken (y - x, positive for outp) and when it stopped. The ends widen eightfold until they
-* decide apart, and bisection then halves the bracket to 0.1 uV.
+* side taken (y - x, positive for outp) and when it stopped. The ends start at 1 mV and widen
+* eightfold until they decide apart, and bisection then halves the bracket to 1 uV. Nearer the trip
+* point ngspice does not decide repeatably, because the decision then turns on the time steps.
+* A run that does not resolve within its 10 ns ends the search at once, since it already leaves the
+* point without a trip point. The tau steps then still run about that run's input for the valid figures.
 stop when v(split) > 0.5
-let width = 2m
+let width = 1m
 let tries = 0
 let low = 0
 let high = 0
+let bracketed = 0
 while tries < 4
   let level = -width
-  alter vtrim dc = level
+  alter vlevel dc = level
   tran 1p 10.2n 0 10p
   let last = length(time) - 1
   let found = v(xdut.y)[last] - v(xdut.x)[last]
@@ -106,8 +117,13 @@ while tries < 4
   destroy all
   let lowside = $side
   echo search $&level $side $ended
+  if abs(lowside) < $full / 2
+    let low = level
+    let high = level
+    break
+  end
   let level = width
-  alter vtrim dc = level
+  alter vlevel dc = level
   tran 1p 10.2n 0 10p
   let last = length(time) - 1
   let found = v(xdut.y)[last] - v(xdut.x)[last]
@@ -117,51 +133,66 @@ while tries < 4
   destroy all
   let highside = $side
   echo search $&level $side $ended
+  if abs(highside) < $full / 2
+    let low = level
+    let high = level
+    break
+  end
   if lowside < 0
     if highside > 0
       let low = -width
       let high = width
+      let bracketed = 1
       break
     end
   end
   let width = 8 * width
   let tries = tries + 1
 end
-while high - low > 0.1u
-  let level = (low + high) / 2
-  alter vtrim dc = level
-  tran 1p 10.2n 0 10p
-  let last = length(time) - 1
-  let found = v(xdut.y)[last] - v(xdut.x)[last]
-  let ended = time[last]
-  set side = "$&found"
-  set ended = "$&ended"
-  destroy all
-  let side = $side
-  echo search $&level $side $ended
-  if side > 0
-    let high = level
-  else
-    let low = level
+if bracketed
+  while high - low > 1u
+    let level = (low + high) / 2
+    alter vlevel dc = level
+    tran 1p 10.2n 0 10p
+    let last = length(time) - 1
+    let found = v(xdut.y)[last] - v(xdut.x)[last]
+    let ended = time[last]
+    set side = "$&found"
+    set ended = "$&ended"
+    destroy all
+    let side = $side
+    echo search $&level $side $ended
+    if abs(side) < $full / 2
+      let low = level
+      let high = level
+      break
+    end
+    if side > 0
+      let high = level
+    else
+      let low = level
+    end
   end
 end
 let trip = (low + high) / 2
 echo trip $&trip
 
 * tau steps
-* Each run stops once valid and the output difference have both passed 90 percent of the supply.
+* Four steps a side, each a decade from the next. The smallest is 10 uV, because within about 2 uV
+* of the trip point the decision and its delay depend on the order of the runs and jitter by up to
+* 70 ps. Each run stops once valid and the output difference have both passed 90 percent of the supply.
 delete all
 stop when v(done) > 0.9
 let index = 0
-foreach step 1m 100u 10u 1u
+foreach step 10m 1m 100u 10u
   let index = index + 1
   let level = trip + $step
-  alter vtrim dc = level
+  alter vlevel dc = level
   tran 1p 10.2n 0 10p
   wrdata tau_plus_$&index v(source) v(difference) v(outp) v(outn) v(valid) v(xdut.x) v(xdut.y)
   destroy all
   let level = trip - $step
-  alter vtrim dc = level
+  alter vlevel dc = level
   tran 1p 10.2n 0 10p
   wrdata tau_minus_$&index v(source) v(difference) v(outp) v(outn) v(valid) v(xdut.x) v(xdut.y)
   destroy all

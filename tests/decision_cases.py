@@ -15,6 +15,8 @@ FIRST = 100e-12
 STEP = 1e-12
 SETTLE = 5e-12
 RAMP = 10e-12
+FLOOR = 100e-12
+TAU_STEPS = (10e-3, 1e-3, 100e-6, 10e-6)
 COLUMNS = {
     "tau": ("source", "difference", "outp", "outn", "valid", "xdut.x", "xdut.y"),
     "history": ("source", "difference", "outp", "outn", "valid", "xdut.x", "xdut.y"),
@@ -26,7 +28,8 @@ COLUMNS = {
 @dataclass
 class Comparator:
     vdd: float = 1.2
-    trip: float = 20e-9
+    # on a midpoint of the bisection from +-1 mV, so the search ends on the trip point itself
+    trip: float = 1.46484375e-6
     t0: float = 300e-12
     tau: float = 80e-12
     slower_plus: float = 0.0
@@ -43,7 +46,7 @@ class Comparator:
     def delay(self, level):
         step = abs(level - self.trip)
         extra = self.slower_plus if level > self.trip else self.slower_minus
-        return max(self.t0 / 2, self.t0 + extra + self.tau * math.log(1e-3 / step))
+        return max(FLOOR, self.t0 + extra + self.tau * math.log(1e-3 / step))
 
 
 def ramp(time, start, low, high, width=RAMP):
@@ -138,14 +141,14 @@ def search_log(model):
     def side(level):
         return model.vdd * 0.55 * (1 if level > model.trip else -1)
 
-    lines, width = [], 2e-3
+    lines, width = [], 1e-3
     for _ in range(4):
         lines += [f"search {-width:g} {side(-width):g} 7e-10", f"search {width:g} {side(width):g} 7e-10"]
         if side(-width) < 0 < side(width):
             low, high = -width, width
             break
         width *= 8
-    while high - low > 0.1e-6:
+    while high - low > 1e-6:
         level = (low + high) / 2
         lines.append(f"search {level:.9g} {side(level):g} 9e-10")
         low, high = (low, level) if side(level) > 0 else (level, high)
@@ -157,7 +160,7 @@ def write_folder(folder, model):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text("Circuit: sar_comparator decision bench\n" + search_log(model))
     for sign, side in ((1, "plus"), (-1, "minus")):
-        for index, step in enumerate((1e-3, 100e-6, 10e-6, 1e-6), 1):
+        for index, step in enumerate(TAU_STEPS, 1):
             level = model.trip + sign * step
             stop = FIRST + model.delay(level) + 40e-12
             time, signals = waves(model, [level], [10e-9], stop, "tau")

@@ -49,7 +49,7 @@ def test_known_comparator(clean):
 
 
 def test_tau_of_a_synthetic_delay_set():
-    steps = [1e-3, 100e-6, 10e-6, 1e-6]
+    steps = list(cases.TAU_STEPS)
     delays = [400e-12 + 73e-12 * math.log(1e-3 / step) for step in steps]
     assert decision.slope_tau(list(zip(steps, delays))) == pytest.approx(73e-12, rel=1e-9)
 
@@ -61,8 +61,26 @@ def test_tau_needs_two_steps():
 
 def test_delay_past_a_phase_is_reported(tmp_path):
     model, figures, notes = measured(tmp_path, t0=1200e-12)
-    assert notes[0].startswith("sequence")
+    assert any(note.startswith("sequence") for note in notes)
     assert figures["delay_ps"] == pytest.approx((1200e-12 + cases.SETTLE + cases.RAMP / 2) * 1e12, abs=0.5)
+    assert figures["energy_fj"] is None and figures["clock_energy_fj"] is None
+
+
+# valid of the 640 MHz 1 mV cycles crosses half supply 1 ps before or after the end of the phase
+@pytest.mark.parametrize("late, has_energy", [(-70.25e-12, True), (-72.25e-12, False)])
+def test_energy_only_where_the_cycle_decided_within_its_phase(tmp_path, late, has_energy):
+    model, figures, notes = measured(tmp_path, t0=700e-12, early_valid=late)
+    assert (figures["energy_fj"] is not None) == has_energy
+    assert any(note.startswith("energy: ") for note in notes) != has_energy
+    if has_energy:
+        assert figures["energy_fj"] == pytest.approx(cases.energy(model, 4) * 1e15, rel=0.005)
+
+
+@pytest.mark.parametrize("slower", ["plus", "minus"])
+def test_one_undecided_cycle_voids_the_energy(tmp_path, slower):
+    _, figures, notes = measured(tmp_path, **{f"slower_{slower}": 500e-12})
+    assert figures["energy_fj"] is None
+    assert sum(note.startswith("energy: ") for note in notes) == 1
 
 
 @pytest.mark.parametrize("slower", ["plus", "minus"])
@@ -89,7 +107,7 @@ def test_worst_of_two(order):
 @pytest.mark.parametrize("slower", ["plus", "minus"])
 def test_worse_tau_side_is_taken(slower):
     better, worse = 60e-12, 70e-12
-    steps = [1e-3, 100e-6, 10e-6, 1e-6]
+    steps = list(cases.TAU_STEPS)
     sides = {}
     for side, tau in ((slower, worse), ("minus" if slower == "plus" else "plus", better)):
         sides[side] = decision.slope_tau([(step, 300e-12 + tau * math.log(1e-3 / step)) for step in steps]) * 1e12
@@ -156,24 +174,24 @@ def bracket(trip, width):
 
 
 def test_search_bracket_at_the_resolution():
-    trip, note = decision.trip_point(*bracket(3e-5, 0.1e-6), 1.2)
+    trip, note = decision.trip_point(*bracket(3e-5, 1e-6), 1.2)
     assert note is None and trip == pytest.approx(3e-5)
 
 
 def test_search_bracket_just_over_the_resolution():
-    trip, note = decision.trip_point(*bracket(3e-5, 0.102e-6), 1.2)
+    trip, note = decision.trip_point(*bracket(3e-5, 1.02e-6), 1.2)
     assert trip is None and "bracket" in note
 
 
 def test_search_step_just_short_of_resolving():
-    steps, trip = bracket(3e-5, 0.1e-6)
+    steps, trip = bracket(3e-5, 1e-6)
     steps[2] = (steps[2][0], -0.599, 1.02e-8)
     found, note = decision.trip_point(steps, trip, 1.2)
     assert found is None and "did not resolve" in note
 
 
 def test_search_that_is_not_monotonic():
-    steps, trip = bracket(3e-5, 0.1e-6)
+    steps, trip = bracket(3e-5, 1e-6)
     steps.append((trip - 1e-6, 0.7, 9e-10))
     found, note = decision.trip_point(steps, trip, 1.2)
     assert found is None and "monotonic" in note
@@ -185,8 +203,23 @@ def test_search_printed_to_six_digits():
     assert note is None and trip == pytest.approx(2.08578e-3)
 
 
+def test_search_that_ended_at_an_unresolved_run(clean, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(clean[1], folder)
+    path = folder / "run.log"
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(("search", "trip"))]
+    searched = [line for line in lines if line.startswith("search")][:5]
+    kept += searched + ["search 3.1e-06 0.0041 1.02e-08", "trip 3.1e-06"]
+    path.write_text("\n".join(kept) + "\n")
+    figures, notes = decision.measure(folder, 1.2)
+    assert figures["trip_mv"] is None and figures["tau_ps"] is None
+    assert any("did not resolve" in note for note in notes)
+    assert figures["delay_ps"] is not None and figures["energy_fj"] is not None
+
+
 def test_search_that_disagrees_with_the_deck():
-    found, note = decision.trip_point(bracket(3e-5, 0.1e-6)[0], 3.1e-5, 1.2)
+    found, note = decision.trip_point(bracket(3e-5, 1e-6)[0], 3.1e-5, 1.2)
     assert found is None and "printed" in note
 
 
@@ -255,7 +288,7 @@ def test_deck_writes_every_column_and_file_the_post_reads():
     assert set(written) == set(kinds)
     for name, kind in kinds.items():
         assert set(decision.NEEDED[kind]) <= written[name], name
-    assert re.search(r"(?m)^foreach step 1m 100u 10u 1u$", text)
+    assert re.search(r"(?m)^foreach step 10m 1m 100u 10u$", text)
     assert decision.TAU_STEPS == 4
 
 
@@ -266,6 +299,33 @@ def test_deck_stretches_the_measured_phase_and_keeps_the_sar_clock():
     assert re.search(r"(?m)^\.param e1=10n ", text)
     history = text.split("* 1 mV decisions after")[1].split("* the SAR's")[0]
     assert "alterparam e2=10n" in history and "alterparam e1=781.25p" in history
+
+
+def test_search_ends_at_its_first_unresolved_run():
+    search = DECK.read_text().split("* trip point")[1].split("* tau steps")[0]
+    runs = search.split("  tran 1p 10.2n 0 10p\n")[1:]
+    assert len(runs) == 3
+    for run in runs:
+        check = re.search(r"(?m)^\s*if abs\((\w+)\) < \$full / 2\n((?:.*\n)*?)\s*end\n", run)
+        assert check and "break" in check[2], run[:200]
+    assert re.search(r"(?m)^let width = 1m$", search)
+    assert re.search(r"(?m)^if bracketed\n  while high - low > 1u$", search)
+    assert decision.RESOLUTION == 1e-6
+
+
+def test_search_input_is_not_in_the_operating_point():
+    # the search and tau runs alter vlevel, which btrim only applies after t = 0
+    text = DECK.read_text()
+    assert re.search(r"(?m)^btrim difference pattern v=v\(level\)\*min\(max\(\(time-\{m1/2\}\)/\{edge\},0\),1\)$", text)
+    assert re.search(r"(?m)^vlevel level 0 dc 0$", text)
+    assert len(re.findall(r"(?m)^\s*alter vlevel dc = level$", text)) == 5
+    assert "alter v" not in text.replace("alter vlevel", "")
+
+
+def test_common_mode_is_a_parameter_of_the_deck():
+    text = DECK.read_text()
+    assert re.search(r"(?m)^\.param .*\bcommon=0\.6\b", text)
+    assert re.search(r"(?m)^vcommon common 0 \{common\}$", text)
 
 
 def test_history_runs_set_their_stop_after_each_reset():

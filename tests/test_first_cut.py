@@ -180,30 +180,30 @@ def write_waves(path, rows, names=None):
 
 
 def test_missing_waveform_file_fails(tmp_path):
-    with pytest.raises(runner.MeasurementError):
-        runner.read_waves(tmp_path / "waves.txt")
+    with pytest.raises(runner.BenchError):
+        runner.load_waves(tmp_path / "waves.txt")
 
 
 def test_garbled_value_fails(tmp_path):
     row = ["1e-12"] + ["0.5"] * (len(runner.COLUMNS) - 1)
     write_waves(tmp_path / "waves.txt", [["0"] * len(runner.COLUMNS), row, row[:-1] + ["0.5x"]])
-    with pytest.raises(runner.MeasurementError):
-        runner.read_waves(tmp_path / "waves.txt")
+    with pytest.raises(runner.BenchError):
+        runner.load_waves(tmp_path / "waves.txt")
 
 
 def test_short_row_fails(tmp_path):
     row = ["1e-12"] + ["0.5"] * (len(runner.COLUMNS) - 1)
     write_waves(tmp_path / "waves.txt", [["0"] * len(runner.COLUMNS), row, row[:-2]])
-    with pytest.raises(runner.MeasurementError):
-        runner.read_waves(tmp_path / "waves.txt")
+    with pytest.raises(runner.BenchError):
+        runner.load_waves(tmp_path / "waves.txt")
 
 
 def test_missing_column_fails(tmp_path):
     names = [name for name in runner.COLUMNS.values() if name != "v(valid)"]
     rows = [[f"{index}e-12"] + ["0.5"] * (len(names) - 1) for index in range(3)]
     write_waves(tmp_path / "waves.txt", rows, names)
-    with pytest.raises(runner.MeasurementError):
-        runner.read_waves(tmp_path / "waves.txt")
+    with pytest.raises(runner.BenchError):
+        runner.load_waves(tmp_path / "waves.txt")
 
 
 @pytest.mark.parametrize("delays", [[420.0, 400.0, 470.0, 400.0], [470.0, 400.0, 420.0, 400.0]])

@@ -275,11 +275,11 @@ def test_reset_hold_must_match_the_replay():
 def test_garbled_waveforms_fail(tmp_path):
     table = tmp_path / "sequence.txt"
     table.write_text("time v(clk)\n0 0\n1e-12 0.1\n2e-12 O.2\n")
-    with pytest.raises(check.CheckError, match="sequence.txt:4"):
-        check.read_waves(table)
+    with pytest.raises(check.BenchError, match="sequence.txt:4"):
+        check.read_columns(table)
     table.write_text("time v(clk)\n0 0\n1e-12 0.1\n2e-12\n")
-    with pytest.raises(check.CheckError, match="1 fields"):
-        check.read_waves(table)
+    with pytest.raises(check.BenchError, match="1 fields"):
+        check.read_columns(table)
 
 
 def test_missing_device_fails():
@@ -292,10 +292,10 @@ def test_missing_device_fails():
 def test_bench_figures_must_all_be_numbers(tmp_path):
     log = tmp_path / "post.log"
     log.write_text("note: something\ntau_ps = 63.2122\nenergy_fj = 510.493\nclock_energy_fj = nan\n")
-    with pytest.raises(check.CheckError, match="not finite"):
-        check.read_figures(log, ("tau_ps", "energy_fj", "clock_energy_fj"))
+    with pytest.raises(check.CheckError, match="no value for clock_energy_fj"):
+        check.bench_figures(log)
     log.write_text("tau_ps = 63.2122\n")
-    with pytest.raises(check.CheckError, match="no figure energy_fj"):
-        check.read_figures(log, ("tau_ps", "energy_fj"))
-    with pytest.raises(check.CheckError):
-        check.read_figures(tmp_path / "missing.log", ("tau_ps",))
+    with pytest.raises(check.BenchError, match="no figure energy_fj, clock_energy_fj"):
+        check.bench_figures(log)
+    with pytest.raises(check.BenchError):
+        check.bench_figures(tmp_path / "missing.log")

@@ -211,7 +211,7 @@ def post_text(**changes):
 
 def test_post_log_is_read(tmp_path):
     (tmp_path / "post.log").write_text(post_text(delay_ps="nan"))
-    figures, notes = run.read_post(tmp_path / "post.log", run.FIGURES)
+    figures, notes = run.read_figures(tmp_path / "post.log", run.FIGURES)
     assert figures["delay_ps"] is None
     assert figures["tau_ps"] == 1.5
     assert notes == ["delay plus: the outputs do not hold the right decision at the end of the phase"]
@@ -219,20 +219,20 @@ def test_post_log_is_read(tmp_path):
 
 def test_post_log_with_a_figure_missing_fails(tmp_path):
     (tmp_path / "post.log").write_text(post_text(energy_fj=None))
-    with pytest.raises(run.StudyError, match="energy_fj"):
-        run.read_post(tmp_path / "post.log", run.FIGURES)
+    with pytest.raises(BenchError, match="energy_fj"):
+        run.read_figures(tmp_path / "post.log", run.FIGURES)
 
 
 @pytest.mark.parametrize("line", ["decision: sequence: no waveform rows", "tau_ps = fast", "tau_ps 63.2"])
 def test_post_log_with_a_garbled_line_fails(tmp_path, line):
     (tmp_path / "post.log").write_text(post_text() + line + "\n")
-    with pytest.raises(run.StudyError):
-        run.read_post(tmp_path / "post.log", run.FIGURES)
+    with pytest.raises(BenchError):
+        run.read_figures(tmp_path / "post.log", run.FIGURES)
 
 
 def test_post_log_that_is_missing_fails(tmp_path):
-    with pytest.raises(run.StudyError):
-        run.read_post(tmp_path / "post.log", run.FIGURES)
+    with pytest.raises(BenchError):
+        run.read_figures(tmp_path / "post.log", run.FIGURES)
 
 
 # signoff calls

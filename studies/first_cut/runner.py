@@ -17,6 +17,9 @@ TEMPLATE = HERE / "deck.sp"
 LIMITS = ROOT / "signoff" / "sar_comparator.limits.toml"
 SIZES = ROOT / "studies" / "first_cut" / "first_cut.json"
 OUTPUT = ROOT / "build" / "first_cut"
+sys.path.insert(0, str(ROOT / "benches"))
+
+from decision import BenchError, crossings, integral, read_columns, value_at  # noqa: E402
 
 PERIOD = 1562.5e-12
 EDGE = 20e-12
@@ -70,63 +73,15 @@ ENERGY_LIMIT_FJ = spec_limit("energy", "fJ")
 
 # Waveforms
 
-def read_waves(path):
-    """Read the columns that ngspice's wrdata wrote, with vector names on the first line."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error}") from error
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: no waveform rows")
-    names = lines[0].split()
-    missing = [column for column in COLUMNS.values() if column not in names]
-    if missing:
-        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasurementError(f"{path}:{number}: {error}") from error
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: a value is not finite")
-    waves = {key: table[:, names.index(column)] for key, column in COLUMNS.items()}
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
-    return waves
-
-
-def crossings(time, values, level, rising):
-    """Times at which values cross level in one direction, interpolated linearly."""
-    above = values >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def load_waves(path):
+    """The run's waveforms, by the keys of COLUMNS."""
+    columns = read_columns(path, COLUMNS.values())
+    return {key: columns[name] for key, name in COLUMNS.items()}
 
 
 def first_crossing(time, values, level, rising, start, stop):
     found = [moment for moment in crossings(time, values, level, rising) if start <= moment < stop]
     return found[0] if found else None
-
-
-def value_at(time, values, moment):
-    return float(np.interp(moment, time, values))
-
-
-def charge(time, current, start, stop):
-    """Charge delivered between start and stop, trapezoidal on the simulator's own steps."""
-    inside = (time > start) & (time < stop)
-    moments = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(moments, time, current)
-    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(moments)))
 
 
 def overlap_time(time, valid, outp, outn, half):
@@ -231,7 +186,7 @@ def measure_cycle(waves, vdd, decision, rise, fall, next_rise):
         failures.append(f"x and y {residue_xy * 1e3:.3f} mV apart at the clock edge")
     supply_gap = max(vdd - value_at(time, waves[node], next_rise) for node in RESET_NODES)
 
-    energy = -vdd * charge(time, waves["supply"], rise, next_rise)
+    energy = -vdd * integral(time, waves["supply"], rise, next_rise)
     return {
         "decision_mv": decision * 1e3,
         "delay_ps": None if delay is None else delay * 1e12,
@@ -352,8 +307,8 @@ def simulate(folder, process, temp, vdd, netlist, period=PERIOD):
                                 capture_output=True, text=True, timeout=RUN_TIMEOUT)
         if result.returncode != 0:
             raise MeasurementError(f"ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
-        figures = measure(read_waves(folder / "waves.txt"), vdd)
-    except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
+        figures = measure(load_waves(folder / "waves.txt"), vdd)
+    except (BenchError, MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         figures = {"summary": None, "cycles": [], "failures": [f"run failed: {error}"], "over_limits": []}
     figures["seconds"] = time.monotonic() - started
     (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")

@@ -11,12 +11,17 @@ import numpy as np
 
 STUDY = Path(__file__).resolve().parent
 ROOT = STUDY.parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from decision import BenchError, crossings, integral, read_columns, read_figures  # noqa: E402
+
 NETLIST = ROOT / "build/netlist/sar_comparator.spice"
 OPERATING_POINTS = "operating_points.sp"
 SEQUENCE = "sequence.sp"
 WAVEFORMS = "sequence.txt"
 RESULTS = "results.txt"
 TOP = "sar_comparator"
+BENCH_FIGURES = ("tau_ps", "energy_fj", "clock_energy_fj")
 
 SUPPLY = 1.2
 LOAD = 10e-15
@@ -61,7 +66,6 @@ POINT = re.compile(r"point (\w+)")
 DEVICE = re.compile(r"device (\S+) (\w+) ?(.*)")
 NODE = re.compile(r"(\S+) = (\S+)")
 DIFFERENTIAL = re.compile(r"differential (\S+) (\S+)")
-FIGURE = re.compile(r"(\w+) = (\S+)")
 
 
 class CheckError(RuntimeError):
@@ -223,43 +227,12 @@ def check_points(points, devices):
         raise CheckError("operating points: the latch is not metastable, decided and reset at the three points")
 
 
-def read_waves(path):
-    path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise CheckError(f"{path.name}: {error.strerror}") from None
-    if len(lines) < 3:
-        raise CheckError(f"{path.name}: no waveform rows")
-    names = lines[0].split()
-    rows = []
-    for count, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise CheckError(f"{path.name}:{count}: {len(fields)} fields where the header has {len(names)}")
-        rows.append([number(field, f"{path.name}:{count}") for field in fields])
-    table = np.array(rows)
-    waves = {name: table[:, index] for index, name in enumerate(names)}
-    if "time" not in waves or np.any(np.diff(waves["time"]) <= 0):
-        raise CheckError(f"{path.name}: no increasing time column")
-    return waves
-
-
-def read_figures(path, names):
-    """The bench's figures from its post script's log."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CheckError(f"{path}: {error.strerror}") from None
-    found = {}
-    for line in text.splitlines():
-        if match := FIGURE.fullmatch(line.strip()):
-            found[match[1]] = match[2]
-    figures = {}
-    for name in names:
-        if name not in found:
-            raise CheckError(f"{path}: no figure {name}")
-        figures[name] = number(found[name], f"{path}: {name}")
+def bench_figures(path):
+    """The bench's figures that the check compares with, none of which may be nan."""
+    figures, _ = read_figures(path, BENCH_FIGURES)
+    missing = [name for name in BENCH_FIGURES if figures[name] is None]
+    if missing:
+        raise CheckError(f"{path}: no value for {', '.join(missing)}")
     return figures
 
 
@@ -340,25 +313,6 @@ def window(time, values, start, stop):
     return moments, np.interp(moments, time, values)
 
 
-def integral(time, values, start, stop):
-    moments, samples = window(time, values, start, stop)
-    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(moments)))
-
-
-def evaluate_edges(time, source, supply=SUPPLY):
-    above = source >= supply / 2
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (supply / 2 - source[index]) / (source[index + 1] - source[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def crossings(time, values, level, rising):
-    above = values >= level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def transition(time, values, start, stop, rising, supply=SUPPLY):
     """10 to 90 percent time of the first edge of one direction in a window, or None."""
     first, last = (0.1 * supply, 0.9 * supply) if rising else (0.9 * supply, 0.1 * supply)
@@ -434,7 +388,7 @@ def clock_figures(devices, points, waves, start, stop):
 def worst_cycle(waves, supply=SUPPLY):
     """(total, clock part, start, stop) of the costlier 1 mV cycle, as the bench picks it."""
     time = waves["time"]
-    edges = evaluate_edges(time, waves["v(source)"], supply)
+    edges = crossings(time, waves["v(source)"], supply / 2, True)
     found = []
     for start, stop in zip(edges[:-1], edges[1:]):
         level = np.interp(start, time, waves["v(difference)"])
@@ -492,7 +446,7 @@ def reset_levels(waves, net, supply=SUPPLY):
     """Level of a net at each evaluate edge after the first, where the reset phase before it ends."""
     time = waves["time"]
     return [float(np.interp(edge, time, waves[column(net)]))
-            for edge in evaluate_edges(time, waves["v(source)"], supply)[1:]]
+            for edge in crossings(time, waves["v(source)"], supply / 2, True)[1:]]
 
 
 def report(devices, points, waves, bench):
@@ -609,7 +563,7 @@ def main(argv=None):
                         help="the decision bench's run folder at tt_27 vdd=1.2 on the schematic")
     args = parser.parse_args(argv)
     try:
-        bench = read_figures(args.bench / "post.log", ("tau_ps", "energy_fj", "clock_energy_fj"))
+        bench = bench_figures(args.bench / "post.log")
         cells = subcircuits(NETLIST.read_text())
         devices = transistors(cells)
         check_netlist(devices)
@@ -618,8 +572,8 @@ def main(argv=None):
         simulate(folder)
         points = read_points((folder / f"{OPERATING_POINTS}.log").read_text())
         check_points(points, devices)
-        text = report(devices, points, read_waves(folder / WAVEFORMS), bench)
-    except (CheckError, OSError) as problem:
+        text = report(devices, points, read_columns(folder / WAVEFORMS), bench)
+    except (CheckError, BenchError, OSError) as problem:
         sys.exit(f"second check: {problem}")
     (folder / RESULTS).write_text(text + "\n")
     print(text)

@@ -7,15 +7,14 @@ Energy of sar_comparator in the decision bench's 640 MHz sequence, one supply a 
 .include metered.spice
 .temp 27
 .option seed=1
-.option klu
-.option rshunt=1e10
+.option klu pivrel=0.1
 
 .param vdd=1.2 phase=781.25p edge=20p first=100p
 
 * the bench's 640 MHz sequence
 * 1 mV decisions after full-scale ones of the opposite sign, then 1 uV after either sign. The timeline,
-* the shunt, the input resistors, the step limit and the stop time are the bench's, and check.py holds
-* the replay to its energy figures.
+* the solver's pivot threshold, the input resistors, the step limit and the stop time are the bench's,
+* and check.py holds the replay to its energy figures.
 .param v1={-vdd} v2=1m v3={vdd} v4=-1m v5={-vdd} v6=1u v7={vdd} v8=1u
 
 * supplies

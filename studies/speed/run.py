@@ -17,7 +17,7 @@ STUDY = Path(__file__).resolve().parent
 ROOT = STUDY.parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from decision import BenchError, crossings, cycles, read_waves, value_at, worst  # noqa: E402
+from decision import BenchError, crossings, cycles, read_figures, read_waves, value_at, worst  # noqa: E402
 
 CONFIG = "studies/speed/speed.toml"
 ATTEMPTS = STUDY / "attempts"
@@ -47,45 +47,11 @@ LATCH_SPLIT = 0.5
 
 OFFSET_CORNER = "tt_27"
 OFFSET_SAMPLES = 40
-FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 SEED_LINE = re.compile(r"\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE)
 
 
 class StudyError(RuntimeError):
     pass
-
-
-# post.log
-
-def read_post(path, names):
-    """Figures ({name: value, None for nan}) and notes of one post.log, which must hold every name."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StudyError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
-    figures, notes = {}, []
-    for count, line in enumerate(lines, 1):
-        line = line.strip()
-        if not line:
-            continue
-        if line.startswith("note:"):
-            notes.append(line[len("note:"):].strip())
-            continue
-        match = FIGURE_LINE.fullmatch(line)
-        if not match:
-            raise StudyError(f"{path}:{count}: not a figure or a note: {line!r}")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise StudyError(f"{path}:{count}: {match[2]!r} is not a number") from None
-        if math.isinf(value):
-            raise StudyError(f"{path}:{count}: {match[2]!r} is not finite")
-        figures[match[1]] = None if math.isnan(value) else value
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise StudyError(f"{path}: no figure {', '.join(missing)}")
-    return figures, notes
 
 
 # Stage times
@@ -189,7 +155,7 @@ def measure_point(out, corner, vdd, role):
     folder = point_folder(out, corner, vdd)
     if not folder.is_dir():
         raise StudyError(f"signoff left no run folder {folder.relative_to(ROOT)}")
-    figures, notes = read_post(folder / "post.log", FIGURES)
+    figures, notes = read_figures(folder / "post.log", FIGURES)
     stages, study_notes = point_stages(folder, vdd, figures)
     return {"corner": corner, "vdd": vdd, "role": role, "folder": str(folder.relative_to(ROOT)),
             "figures": figures, "notes": notes, "stages": stages, "study_notes": study_notes}
@@ -203,7 +169,7 @@ def measure_offset(out):
         raise StudyError(f"{out}: {len(folders)} staircase samples where {OFFSET_SAMPLES} were asked for")
     samples, notes, digests = [], [], set()
     for folder in folders:
-        figures, found = read_post(folder / "post.log", ("trip_mv",))
+        figures, found = read_figures(folder / "post.log", ("trip_mv",))
         try:
             seeds = SEED_LINE.findall((folder / "run.sp").read_text())
             digests.add(hashlib.sha256((folder / "staircase").read_bytes()).hexdigest())
@@ -455,7 +421,7 @@ def main(argv=None):
             summary()
         else:
             run_attempt(args.attempt, args.jobs, shlex.join(["python3", "studies/speed/run.py", *argv]))
-    except StudyError as problem:
+    except (StudyError, BenchError) as problem:
         sys.exit(f"speed: {problem}")
 
 
