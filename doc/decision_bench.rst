@@ -8,7 +8,7 @@ The bench
 
 The clock is an ideal source with 20 ps edges and exact 781.25 ps phases between its 50 percent crossings, driven into ``clk`` through 500 ohm for the SAR's clock driver. Every delay is taken from the source's 50 percent crossing, so the block's own clock buffer and its pin capacitance are part of the delay. The level at which the block evaluates comes from the ``evaluate`` entry of the sizes file, which ``snelatch.netlist`` writes to ``build/netlist/sar_comparator.phases.spice`` as ``evaluate_high``, and the deck builds its clock from it. The post script finds the evaluate edges from the source's resting level, so it serves either phase too.
 
-The inputs are ideal sources about a 0.6 V common mode, except in the kickback run. A pattern source steps the differential input in the middle of each reset phase, and a DC source in series with it carries the search's own input. Full scale is one supply, differential.
+The inputs are ideal sources about a common mode of 0.6 V, except in the kickback run. The common mode is the deck's parameter ``common``, so a run can set another, as the sub-ADC pair's 1.25 V will need. A pattern source steps the differential input in the middle of each reset phase, and a DC source in series with it carries the search's own input. Full scale is one supply, differential.
 
 Runs
 ----
@@ -23,10 +23,10 @@ One ngspice process makes all the runs of a point, so the models are loaded once
      - clock and input
      - what it gives
    * - search
-     - one 10 ns evaluate phase. The ends start at +-2 mV and widen eightfold until they decide apart, then bisection halves the bracket to 0.1 uV. Each run stops once ``x`` and ``y`` are half a supply apart.
+     - one 10 ns evaluate phase. The ends start at +-1 mV and widen eightfold until they decide apart, then bisection halves the bracket to 1 uV. Each run stops once ``x`` and ``y`` are half a supply apart, and the first run that does not get there within its 10 ns ends the search.
      - ``trip_mv``, the middle of the final bracket
    * - tau steps
-     - one 10 ns evaluate phase at the trip point plus and minus 1 mV, 100 uV, 10 uV and 1 uV. Each run stops once ``valid`` and the output difference have passed 90 percent of the supply.
+     - one 10 ns evaluate phase at the trip point plus and minus 10 mV, 1 mV, 100 uV and 10 uV. Each run stops once ``valid`` and the output difference have passed 90 percent of the supply.
      - ``tau_ps``, the negative slope of delay against the logarithm of the step, worse side
    * - history
      - a full-scale phase at 640 MHz, its 781 ps reset, then a 1 mV phase of the opposite sign stretched to 10 ns. One run for each sign. Each run stops once ``valid`` and the output difference have passed 90 percent of the supply in the 1 mV phase.
@@ -52,10 +52,10 @@ Figures
      - source edge to the later of the decided output's last rise through half supply and ``valid``'s last rise, in the stretched 1 mV phase, worse sign. The outputs and ``valid`` are read at the end of the evaluate phase, not after the reset that follows it.
      - ``delay_1mv``, ``delay_1mv_cold``, ``delay_1v05``
    * - ``tau_ps``
-     - least-squares slope of that delay against ln(step) over the four steps of one side, worse side
+     - least-squares slope of that delay against ln(step) over the four steps of one side, 10 mV to 10 uV, worse side
      - ``tau``
    * - ``energy_fj``
-     - over one period from the source's evaluate edge of a 640 MHz 1 mV cycle: VDD times the supply's charge plus the integral of the clock source's voltage times its current, worse of the two cycles
+     - over one period from the source's evaluate edge of a 640 MHz 1 mV cycle: VDD times the supply's charge plus the integral of the clock source's voltage times its current, worse of the two cycles. A cycle whose outputs and ``valid`` do not hold its decision at the end of its 781 ps evaluate phase gives no energy, and the figure is ``nan`` with a note, because a comparator that decides nothing is cheap.
      - ``energy``
    * - ``valid_overlap_ps``
      - time with ``valid`` above half supply while ``outp`` and ``outn`` are on the same side of it, summed over the tau, history and sequence runs
@@ -77,18 +77,72 @@ The valid times are measured on the waveforms as straight lines between the simu
 
 Note that ngspice's ``reset`` clears a ``stop when`` condition. The deck therefore sets the history runs' stop after each ``reset``. Until the speed study found this, the history runs went on to the end of their 12 ns, and a structure whose ``valid`` falls in every reset, as the valid flag must, lost its delay because the post script read ``valid`` after that reset. The first cut was not affected, because its ``valid`` stays high into the reset. The study's probes of the ``push_pull`` structure showed both, and ``test_history_run_that_goes_on_into_the_reset`` and ``test_history_runs_set_their_stop_after_each_reset`` in ``tests/test_decision.py`` cover them. The post script also stops when the sequence does not hold exactly two complete 1 uV cycles, so ``valid_metastable_ps`` cannot read 0 for want of them.
 
-The deck also sets ``rshunt=1e10``, a shunt to ground on every node that carries 0.12 nA at 1.20 V. On the extracted netlist of the push-pull structure at ss -40 C, 1.14 V and tt -40 C, 1.20 V most search runs after the first stopped at their first time step with "timestep too small" on a node of the wiring network. In by-hand repeats of the failing sequence of runs a 1e12 ohm shunt cured ss -40 C but not tt -40 C, and 1e10 ohm cured both. That holds for those repeats only. The complete runs of the bench on the extracted netlist at tt -40 C, 1.14 V and 1.17 V still fail with "timestep too small" in the trip-point search, and signoff voids them.
+The steps end at 10 uV and the bisection at 1 uV, because ngspice does not decide an input within about 2 uV of the trip point repeatably. With the earlier steps of 1 mV to 1 uV, inputs near the trip point decided differently when the runs came in another order, and the 1 uV step's delay jittered by up to 70 ps (*SAR comparator and its sizer*, Benches). A search run that does not resolve within its 10 ns already leaves the point without a trip point, so it ends the search. The tau steps then still run about the middle of the last bracket, because their valid figures count, and ``tau_ps`` is ``nan`` with a note. Note that the ``tau`` row's own description in the specification still speaks of 1 mV to 1 uV. The steps of 10 mV to 10 uV take in the start of regeneration, where the delay grows more slowly with the logarithm of the input, so they read a lower tau than the earlier steps did (*Changes against the earlier bench*).
+
+Numerics
+--------
+
+The deck solves with KLU and sets its pivot threshold ``pivrel`` to 0.1, a hundred times KLU's default. With the default, the extracted netlist's mix of 0.1 ohm wires, megaohm paths through the substrate and floating nodes such as the pair's common source left enough round-off in the factors to stop runs. At tt -40 C, 1.14 V and 1.17 V some search runs stopped with "timestep too small" before the clock edge, on ``vss__label9xt21``, the native pair's body node. Nothing in the circuit moved there by more than 1e-8 V, ngspice's ``where`` found no node that had not converged, neither ``chgtol`` nor ``trtol`` changed the failure, and ``reltol=1e-4`` made every run fail at once. A change of 1e-16 V in the common mode also moved the first search run's latch split in its fifth digit. With ``pivrel=0.1`` those runs complete, and the same change of common mode leaves every printed figure as it was. At tt 27 C, 1.20 V, with the earlier bench's shunt still in place, the bench gave the same figures to six digits with ``pivrel=0.1`` as with ngspice's Sparse solver, which took 63 s of CPU against 34 s.
+
+The search and tau runs take their input from ``btrim``, which is 0 V at the operating point and ramps to the level in ``vlevel`` over 20 ps at 50 ps, halfway through the first reset phase. So all of them start from one operating point, whatever their input. With the input in the operating point, the ``long_tail`` layout at sf -40 C, 1.14 V needed true gmin and source stepping in every run that we let finish, and CI on a clean clone of efbf1fc spent about 33 minutes of CPU on that point. At fs -40 C, 1.14 V the operating point of the 1 mV tau step failed dynamic gmin, true gmin and source stepping even with ``pivrel=0.1``, and ngspice then ran on for over 10 minutes before we stopped it. With the input stepped in, every operating point at those points converges by dynamic gmin stepping, and the fs -40 C point takes 26 s. The operating points of the history, sequence and kickback runs still hold their first input, because those runs begin with a full-scale phase.
+
+The earlier bench put a 1e10 ohm shunt on every node against the same failures. It did not stop them at tt -40 C, and it changed the block's own figures, because its 0.12 nA is more than the junctions leak at -40 C. It is gone, and *Changes against the earlier bench* gives what that moved.
+
+These probes were run by hand with the bench's deck on run folders that ``signoff sim`` had extracted, and they are not kept. The figures of the finished bench come from the runs named below.
 
 A step that does not resolve, a wrong decision, or a full-scale decision that is not made within its phase before a history phase makes the figure that rests on it ``nan``, and the post script prints a ``note:`` line with the reason. Signoff then reports the row as failed with no value. A missing or garbled file, a missing column or a search with no trip line stops the post script with an error, so the point cannot pass. The post script has its own tests on made-up waveforms in ``tests/test_decision.py``.
 
-Results on the first cut
-------------------------
+Changes against the earlier bench
+---------------------------------
 
-The table gives the bench's figures at the 33 points of the binding rows, from the ``signoff run`` that ``.ci/run`` made on a clean clone of commit d607004. The first cut does not finish its reset within a 640 MHz phase at any point, so every stretched 1 mV phase starts with the latch still leaning towards the full-scale decision before it, and it decides the wrong way or not at all. The rows stayed on ``signoff/pending`` until the structure of the speed study was built. The block is now that structure, and *Extracted against schematic* in the design notes compares its extracted figures with the schematic.
+Each change was measured on the extracted netlist of the built block at tt 27 C, 1.20 V and ss -40 C, 1.14 V, with the change added to the ones above it. The runs of one point ran side by side, each with one core, from the deck and the extraction that ``signoff sim`` had written, because the speed of this machine moved by up to 1.5 times over a day and only runs made together compare. The CPU time is ngspice's user time for the whole run. A figure not named did not move.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 30 30
+   :widths: 22 39 39
+
+   * - bench
+     - tt 27 C, 1.20 V
+     - ss -40 C, 1.14 V
+   * - earlier bench (commit efbf1fc)
+     - 42.0 s, 18 search runs. Trip point -343.3 uV, tau 261.9 ps (plus side 222.2 ps), delay 1670.0 ps, kickback 134.4 mV.
+     - 93.3 s, 18 search runs. No trip point (the run at -284.2 uV did not resolve), delay 3049.0 ps, kickback 124.0 mV.
+   * - KLU pivot of 0.1, no shunt
+     - 40.2 s. Trip point -356.4 uV, tau 259.4 ps (-0.9 percent, plus side +1.9 percent), kickback 144.8 mV (+7.7 percent).
+     - 77.1 s. No trip point (the run at -308.8 uV did not resolve). No delay, because the positive full-scale decision before the -1 mV phase now ends after its 781 ps phase. Kickback 130.5 mV (+5.2 percent).
+   * - tau steps of 10 mV to 10 uV
+     - 38.2 s. Tau 181.7 ps (-30 percent, plus side 163.9 ps, -28 percent).
+     - 72.7 s.
+   * - bisection to 1 uV
+     - 32.7 s, 14 search runs. Trip point -356.0 uV, tau 185.3 ps (+2.0 percent, plus side -1.7 percent).
+     - 54.7 s, 14 search runs. Trip point -309.1 uV and tau 739.4 ps, where there was none.
+   * - first bracket of +-1 mV
+     - 32.5 s, 13 search runs.
+     - 54.6 s, 13 search runs.
+   * - search ends at its first unresolved run
+     - 32.2 s.
+     - 55.6 s. No search run failed to resolve here. On the earlier bench it cut 92.2 s to 72.7 s and 18 search runs to 14 (a separate pair of runs).
+   * - input stepped in after the operating point
+     - 20.7 s. Trip point -356.9 uV, tau 180.7 ps (-2.5 percent, plus side +2.3 percent).
+     - 35.2 s. No trip point and no tau, because the run at -309.6 uV did not resolve.
+
+The first bracket and the end of the search at an unresolved run moved no figure at either point, and the bisection to 1 uV moved tau by 2.0 percent. Stepping the input in after the operating point moved tau by 2.5 percent at tt 27 C and lost the trip point at ss -40 C, which is more than the 2 percent that the bench's repair allowed. We kept it, because it is what lets every operating point of the ``long_tail`` layout converge, and it cut the run by a third. Both of its changes lie within what the bisection can resolve. The two trip points at tt 27 C are 0.98 uV apart, one bisection step, and 1 uV is a tenth of the 10 uV step, which moves the fitted slope by a few percent. At ss -40 C the decision of an input 0.5 uV from the trip point takes about the whole 10 ns there, so whether the bisection meets such an input depends on where its steps fall. We did not look into why stepping the input in makes the run cheaper. Together the changes cut the run from 42.0 s to 20.7 s at tt 27 C and from 93.3 s to 35.2 s at ss -40 C.
+
+The tau steps change the figure itself. The delay grows faster per decade at the smaller steps (at tt 27 C on the extracted netlist, 250, 292 and 600 ps per decade from 10 mV down to 10 uV on the plus side), so the fit over 10 mV to 10 uV reads about 30 percent below the earlier fit over 1 mV to 1 uV. The row's description in the specification still names 1 mV to 1 uV, and ``snelatch:tau_steps`` on ``signoff/pending`` keeps that difference in view.
+
+Repeatability
+-------------
+
+``studies/repeatability`` runs the bench twice at tt 27 C, 1.20 V and at ss -40 C, 1.14 V on the schematic, and once more with the tau steps in the opposite order. The trip point must agree within 1 uV and tau within 2 percent. On commit 3061c6d the three runs of each point agreed to the six digits that the post script prints. Its ``results.md`` gives the figures, the commands and the commit.
+
+Results on the built block
+--------------------------
+
+The figures come from ``signoff run signoff/sar_comparator.toml -j 7`` on the work tree that became commit 3061c6d, on the extracted netlist of the built block (``push_pull_layout``). Every run of the 44 points completed. The table gives the best and worst point of each figure over the 33 points of the binding rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 28 36
 
    * - figure
      - limit
@@ -96,59 +150,68 @@ The table gives the bench's figures at the 33 points of the binding rows, from t
      - worst point
    * - ``delay_ps``
      - 600 ps
-     - no value at any point
-     - no value at any point
+     - 1312.3 ps, ff -40 C, 1.20 V
+     - 2451.1 ps, ss -40 C, 1.17 V, and no value at 7 points
    * - ``tau_ps``
      - 80 ps
-     - 95.4 ps, ff -40 C, 1.20 V
-     - 633 ps, ss -40 C, 1.17 V, and no value at ss -40 C, 1.14 V, where a search run did not resolve in 10 ns
+     - 112.4 ps, ff -40 C, 1.20 V
+     - 568.1 ps, ss -40 C, 1.17 V, and no value at ss -40 C, 1.14 V
    * - ``energy_fj``
      - 150 fJ
-     - 337 fJ, ss 125 C, 1.14 V
-     - 748 fJ, fs 125 C, 1.17 V
-   * - ``valid_overlap_ps``
+     - no value at any point
+     - no value at any point
+   * - ``valid_overlap_ps``, ``valid_stale_ps``, ``valid_metastable_ps``
      - 0 ps
-     - 0 ps at 10 points
-     - 992 ps, sf -40 C, 1.17 V
-   * - ``valid_stale_ps``
-     - 0 ps
-     - 0 ps at 10 points
-     - 5058 ps, ff -40 C, 1.20 V
-   * - ``valid_metastable_ps``
-     - 0 ps
-     - 0 ps at 14 points
-     - 1259 ps, fs -40 C, 1.20 V
+     - 0 ps at every point
+     - 0 ps at every point
    * - ``kickback_mv`` (stretch)
      - 5 mV
-     - 120 mV, fs 125 C, 1.14 V
-     - 182 mV, sf -40 C, 1.20 V
+     - 114.7 mV, fs 125 C, 1.14 V
+     - 173.1 mV, sf -40 C, 1.20 V
    * - ``residue_mv``
      - recorded
-     - 138 mV, ff -40 C, 1.20 V
-     - 1096 mV, ss 125 C, 1.17 V
+     - 0.032 mV, tt -40 C, 1.20 V
+     - 1.008 mV, sf -40 C, 1.14 V
    * - ``trip_mv``
      - recorded
-     - 0.94 mV, fs 125 C, 1.14 V
-     - 2.51 mV, sf 125 C, 1.14 V
+     - -0.220 mV, fs -40 C, 1.17 V
+     - -0.541 mV, sf 125 C, 1.14 V
 
-The valid figures are 0 only where nothing decides within a phase, at the slow corners. At 1.05 V no point gives a delay either, with residues of 735 to 1019 mV.
+The points without a figure, and why:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - points
+     - reason
+   * - every point, ``energy_fj``
+     - neither 1 mV cycle of the 640 MHz sequence holds its decision and ``valid`` at the end of its 781 ps phase, so the cycles decide nothing that the energy could be charged to
+   * - fs 125 C at 1.14 and 1.17 V, ss 125 C at 1.14, 1.17 and 1.20 V, tt 125 C at 1.14 V, ss -40 C at 1.14 V, ``delay_ps``
+     - the positive full-scale decision before the -1 mV phase of ``history_minus`` does not end within its 781 ps phase, so the 1 mV phase does not start from the decision it must undo
+   * - ss -40 C, 1.14 V, ``tau_ps``
+     - the search run at -309.6 uV did not resolve within 10 ns, 0.5 uV from the trip point, so the search ended without a trip point
+
+At 1.05 V, the stretch row, eight of the eleven points give no delay. At all eight the positive full-scale decision before the -1 mV phase does not end within its phase, and at ss 125 C and ss -40 C the +1 mV phase also ends with the wrong decision. sf and ss -40 C give no trip point there either. The own row ``valid_flag_stale_hot`` reads 0 ps at ff, sf and fs 125 C, 1.14 V, and the planted fault ``valid_from_claims`` raises it to 157 ps at ff 125 C and 1685 ps at fs 125 C, so signoff counts the fault as caught. ``long_tail`` still cannot be shown, because ``delay_1mv_cold`` fails on the clean design.
+
+The figures of the first cut, which the earlier bench measured on commit d607004, are in the history of this page.
 
 Run cost
 --------
-
-One run of the bench on the extracted netlist of the first cut takes far more than its budget of 20 s of CPU, so ``snelatch:decision_run_cost`` stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - point
-     - CPU time
+     - earlier bench, commit efbf1fc
+     - this bench
    * - tt 27 C, 1.20 V
-     - 354 s user, 1.4 s system
+     - 44.9 s and 50.3 s user
+     - 24.2 s and 28.8 s user
    * - ss -40 C, 1.14 V
-     - 360 s user, 1.5 s system
+     - 94.0 s and 104.2 s user
+     - 38.3 s and 43.7 s user
 
-Each figure is from ``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner CORNER --at vdd=VDD -j 1`` on commit 4414efe, while other runs shared the machine, and it includes about 6 s of extraction and 9 s of model loading. Most of the rest goes to the first cut itself. Its decisions near the trip point take up to several nanoseconds, its wrong or unfinished decisions let the stretched phases run to their end, and the extracted netlist has 2863 resistors, so each nanosecond costs more than ten times as much as on the schematic. The bench also pays about 2 s a run for the operating point under the nodeset, and it makes about 30 runs a point.
+Each figure is from ``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner CORNER --at vdd=VDD -j 1`` on the built block's extracted netlist, and it includes the extraction and the post script. The earlier bench ran from a copy of commit efbf1fc and this bench from a copy of the work tree that became commit 3061c6d. The four runs of each column pair ran side by side, twice, which gave the two figures in each cell. Both points are now under the 40 s budget of one run, except ss -40 C in the slower pair, and ``snelatch:decision_run_cost`` stays on ``signoff/pending`` until the compact layout brings the cost per iteration down as well.
 
-The whole of ``.ci/run`` on a clean clone of commit d607004 took 17475 s of user CPU and 81 s of system CPU, and 3358 s of wall time on this 8-core machine (``/usr/bin/time bash .ci/run`` with an empty HOME). Of the wall time, the spec check took 1967 s for its 44 points and the faults check 1317 s. On 2 cores that CPU time alone is about 146 minutes, so ``snelatch:ci_budget`` stays on ``signoff/pending`` too.
-
+The whole ``signoff run`` of the built block (spec and faults) took 1424 s of user CPU and 4 minutes 53 s of wall time with ``-j 7`` on the same work tree (``/usr/bin/time``).

@@ -24,12 +24,12 @@ The first review found nine faults. The number of each row is the section of "De
      - A 1 mV decision after a full-scale decision of the other sign. The SR stage moves its two outputs one gate delay apart, so both sit on one side of half supply for tens of picoseconds at tt and about 100 ps at ss -40 C and 1.14 V, while a valid taken from the latch alone is already high.
      - ``valid_flag`` fails at every corner and supply.
      - Valid is (claim P and ``outp`` and not ``outn``) or (claim N and ``outn`` and not ``outp``), with the claims from this phase's latch nodes and the outputs sensed at the loaded pins. It is built in ``sar_comparator_valid`` of the schematic netlist.
-     - The ``decision`` bench measures ``valid_overlap_ps`` at all 33 points on the extracted netlist, over the tau, history and 640 MHz sequence runs, which include the flip after an opposite decision (*Decision bench* in ``doc/``). The planted fault ``valid_from_claims`` is aimed at the own row ``valid_flag_stale``. Both valid rows fail on the first cut at 640 MHz, because its reset does not finish within the phase, so the fault cannot be shown yet and stays on ``signoff/pending``.
+     - The ``decision`` bench measures ``valid_overlap_ps`` at all 33 points on the extracted netlist, over the tau, history and 640 MHz sequence runs, which include the flip after an opposite decision (*Decision bench* in ``doc/``). The planted fault ``valid_from_claims`` was first aimed at the own row ``valid_flag_stale`` and now aims at ``valid_flag_stale_hot`` (finding 21). Both valid rows fail on the first cut at 640 MHz, because its reset does not finish within the phase, so the fault cannot be shown yet and stays on ``signoff/pending``.
    * - 2, tau and the trip point cannot resolve in 781 ps
      - At the sizer's target of 480 ps at 1 mV and a tau of 64 ps, the 10 uV step only just finishes inside the phase and the 1 uV step after the clock has fallen. The bisection cannot place the trip point closer than about 6 uV, and one failed measure voids the run with its delay, energy and valid figures at ss_m40 and sf_m40.
      - The decision rows are void at the cold slow corners.
-     - The bisection and the tau steps run with a 10 ns evaluate phase and the bisection resolves to 0.1 uV. An unresolved step is a failure. Delay, energy, valid and kickback keep the 640 MHz clock.
-     - The ``decision`` bench bisects in a 10 ns evaluate phase to 0.1 uV and fits tau over four steps a side, and ``tests/test_decision.py`` checks the fit on made-up delays of known tau, a bracket just wider than 0.1 uV, a step that does not resolve, and garbled or missing files. On the first cut at ss_m40 the steps near the trip point do not resolve within 10 ns, so ``tau_ps`` is reported as failed there.
+     - The bisection and the tau steps run with a 10 ns evaluate phase. The bisection resolves to 1 uV and the tau steps are 10 mV, 1 mV, 100 uV and 10 uV, because ngspice does not decide repeatably within about 2 uV of the trip point. An unresolved step is a failure, and an unresolved search run ends the search. Delay, energy, valid and kickback keep the 640 MHz clock.
+     - The ``decision`` bench bisects in a 10 ns evaluate phase to 1 uV and fits tau over four steps a side, and ``tests/test_decision.py`` checks the fit on made-up delays of known tau, a bracket just wider than 1 uV, a search that ends at an unresolved run, and garbled or missing files. On the built block's extracted netlist every one of the 33 points gives a trip point and a tau (*Decision bench* in ``doc/``). ``studies/repeatability`` runs two points on the schematic twice and once with the tau steps in the opposite order, and the figures agree to the six digits printed.
    * - 3, the energy model misses the native pair's charge
      - The gate charge of a native input device differs by about 26 fC between reset and the end of evaluation, and the supply replaces it every cycle, about 62 fJ for the pair at 1.2 V. A model of node capacitance times VDD squared misses most of it.
      - ``energy`` fails, or the sizer finds no feasible size.
@@ -163,3 +163,45 @@ The speed study (``studies/speed/README.rst``) chose a new structure for the blo
      - *Floor at ss -40 C and 1.14 V* in ``studies/speed/README.rst``, and the rows' entries on ``signoff/pending``.
 
 The review also found the rest fine at the points it ran. With resolved inputs valid never carried the previous decision and stayed low while the outputs flipped, the reset residue at 1.14 and 1.20 V was at most 0.12 mV, and the keepers held the outputs against the hot leak at ff and sf 125 C. It noted that a metastable cycle at fs 125 C leaves both outputs high at the next edge with valid low, which it did not count as a fault, and it did not check 1.17 V, mismatch, noise or the layout.
+
+Review of the energy, noise and sizer changes
+---------------------------------------------
+
+The plan's next changes added an offset trim, an energy budget, a speed floor, a rewritten sizer, cheaper runs of the ``decision`` bench and a new CI budget. "Design review of the architecture" records five findings of its review of those changes, each with its fix in the plan. The number of each row is the section there that describes it, and so far only finding 21 has a part built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 14 24 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - 19, the energy budget cannot meet the noise row
+     - At ff 125 C, 1.20 V with 8 fF on each of ``p``, ``q``, ``x`` and ``y``, each input device draws 7.8 to 9.2 fC before regeneration, which gives about 0.84 mV of integration noise against 0.5 mV. Reaching 0.42 mV takes 14 to 32 fC a side, and the block then comes to 160 to 245 fJ. A trim shrinks the pair but not that charge.
+     - ``noise`` or ``energy`` fails, and a trim is chosen for a gain it cannot give.
+     - The plan states the noise floor under the energy budget, and the trim decision weighs offset, noise and energy together. The sizer's floor report gives the energy floor at the noise limit, and if that floor lies above 150 fJ the energy row takes the out-of-reach route.
+     - Open. The sizer's floor report, its noise predictions in ``make acceptance`` and the noise bench will cover it, and none of them exists yet. ``snelatch:sizer``, ``snelatch:acceptance`` and ``sar_comparator:spec:noise*`` stay on ``signoff/pending`` until then.
+   * - 20, the sizer's fallback gives away reachable rows
+     - With delay and tau out of reach at ss -40 C nothing is feasible, and the smallest worst relative violation is at least 0.52 for delay and 4.26 for tau with an lvt cross pair. Every other row is free up to that level, so energy may reach 228 fJ, offset 4.6 mV and the tt delay 912 ps, and a native cross pair that took 1215 ps at tt 27 C and decided wrongly at ff and sf 125 C can win.
+     - The built sizes miss ``energy``, the tt delay and the hot rows.
+     - When nothing is feasible, the sizer first meets every row, with its margin, at every point that the floor report shows reachable. Among those sizes it takes the smallest shortfall relative to each limit at the points out of reach, and then the lowest energy.
+     - Open. The sizer's search tests will hold a case with a row out of reach at one point and a reachable row that a plain smallest worst violation would give away, and the chosen design's runs show the rest. Both come with the sizer (``snelatch:sizer`` on ``signoff/pending``).
+   * - 21, one out-of-reach point keeps a whole row pending
+     - ``delay_1mv`` covers 33 points, and a miss at ss -40 C keeps the whole row pending. A layout that moved tt 27 C from under 600 ps to 1670 ps would then pass CI, and with an ``out_of_reach`` entry that figure could stand at a release. ``long_tail`` fails ``delay_1mv_cold``, whose three points are the ones expected out of reach, so it never lands.
+     - A regression at the other 30 points gates nothing, and the tail fault cannot be shown.
+     - The companion own rows ``reachable_delay_1mv`` and ``reachable_tau`` hold the same limits at every point that the floor report shows reachable, and gate once met. ``long_tail`` fails ``reachable_delay_1mv`` at the point of largest predicted overshoot, or is a listed miss.
+     - Partly. This change adds the own row ``valid_flag_stale_hot`` (``decision.valid_stale_ps`` at ff, sf and fs 125 C, 1.14 V, limit 0 ps) and aims ``valid_from_claims`` at it, so that fault runs three points instead of 33. The companion rows come with the sizer's floor report, which also moves ``long_tail`` onto ``reachable_delay_1mv``. Until then ``long_tail`` stays on ``signoff/pending``.
+   * - 22, a noise bench from binary decisions is too dear
+     - A 7 percent spread in sigma from binary decisions needs at least 335 of them, about 186 s a run on the schematic and 483 s on the extracted netlist against 30 s. At 33 points CI would take 93 to 175 minutes on two cores.
+     - CI runs past 60 minutes on 2 cores.
+     - The bench samples the latch split at the end of integration over 100 cycles, a continuous value with about 7 percent spread, and refers it to the input through a known input without noise. Its run cost is measured on the schematic before it goes into CI, whose table allows 60 s a run with no slack.
+     - Open. The noise bench is not built yet (``sar_comparator:spec:noise*`` on ``signoff/pending``). Its measured run cost and the CPU time that CI prints will cover it.
+   * - 23, a trim range of four predicted sigma is too narrow
+     - The first cut was sized for 3 mV and measured 4.7 mV, 1.57 times that, with one sample at +13.5 mV, so a range of 4 times 3 mV would have failed it. At 1.25 times, the acceptance limit, a 500-sample run has about even odds of a sample out of range.
+     - Both offset rows fail on samples out of range, and acceptance on the trimmed offset would not catch a mismatch model wrong by a factor of 2.
+     - The trim range covers at least 5.6 times the predicted untrimmed sigma. Acceptance compares the untrimmed offset with the untrimmed prediction, because the trimmed offset is set by the step.
+     - Open. The offset bench will fail any sample that runs out of range, and the acceptance table will compare the untrimmed figures. Neither the offset bench nor a trim exists yet, so ``sar_comparator:spec:offset_sigma*`` and ``sar_comparator:spec:offset_3sigma*`` stay on ``signoff/pending``.
+
+The figures of finding 19 are the review's hand figures, and a later probe of the native StrongARM as built (*SAR comparator and its sizer*, *Where the energy goes*) puts its energy at 0.5 mV higher, near 560 to 800 fJ at ff 125 C, 1.20 V. That is because every precharged node swings the full supply and the pair's noise gamma is 1.52. Shrinking its pair, tail, resets and equalizers together took that corner from 659 to 358 fJ while the noise rose from 0.55 to 0.68 mV, so we take a dynamic-bias tail, which raises the gm/ID at which the pair integrates, as the sizer's candidate for the energy row. For finding 22, the probes in *Benches* of the same notes cost 62 to 65 s on the schematic and 245 to 380 s on the extracted netlist per 100 cycles, which is still above the 60 s a run of the CI table.

@@ -282,4 +282,6 @@ The first runs the bench in about 17 s and prints every bench figure. Its post s
 What the check does not cover
 -----------------------------
 
-We compared one point, on the schematic. The extracted netlist and the other corners and supplies were not run. Tau is compared at the metastable operating point, while the bench takes it from delays over 1 mV to 1 uV steps, so the agreement says that both see the same latch at this point and no more.
+We compared one point, on the schematic. The extracted netlist and the other corners and supplies were not run. Tau is compared at the metastable operating point, while the bench took it from delays over 1 mV to 1 uV steps, so the agreement says that both see the same latch at this point and no more.
+
+The ``decision`` bench has changed since this check ran (*Decision bench* in ``doc/``), and the check has not been run on the changed bench. Its tau steps now run from 10 mV to 10 uV, and on the schematic at this point it gives 66.0 ps (``studies/repeatability`` on commit 3061c6d), 0.64 of the hand figure. On the plus side the delay there grows by 99.6 ps over the decade from 10 mV to 1 mV and by 205.5 ps over the decade from 100 uV to 10 uV, so the wider steps read a lower slope than the small-signal figure. The changed bench also gives no energy at this point, because the built block's 1 mV decisions of the sequence finish after their 781 ps phase, and ``check.py`` stops when the bench's energy is ``nan``. ``snelatch:second_check`` on ``signoff/pending`` holds both until a design that decides within its phase is checked again.
