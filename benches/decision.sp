@@ -179,8 +179,9 @@ echo trip $&trip
 
 * tau steps
 * Four steps a side, each a decade from the next. The smallest is 10 uV, because within about 2 uV
-* of the trip point the decision and its delay depend on the order of the runs and jitter by up to
-* 70 ps. Each run stops once valid and the output difference have both passed 90 percent of the supply.
+* of the trip point the decision turns on the simulator's numerics. The earlier 1 uV step's delay
+* jittered by up to 70 ps, and it decided differently when the runs came in another order.
+* Each run stops once valid and the output difference have both passed 90 percent of the supply.
 delete all
 stop when v(done) > 0.9
 let index = 0

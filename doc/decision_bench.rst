@@ -8,7 +8,7 @@ The bench
 
 The clock is an ideal source with 20 ps edges and exact 781.25 ps phases between its 50 percent crossings, driven into ``clk`` through 500 ohm for the SAR's clock driver. Every delay is taken from the source's 50 percent crossing, so the block's own clock buffer and its pin capacitance are part of the delay. The level at which the block evaluates comes from the ``evaluate`` entry of the sizes file, which ``snelatch.netlist`` writes to ``build/netlist/sar_comparator.phases.spice`` as ``evaluate_high``, and the deck builds its clock from it. The post script finds the evaluate edges from the source's resting level, so it serves either phase too.
 
-The inputs are ideal sources about a common mode of 0.6 V, except in the kickback run. The common mode is the deck's parameter ``common``, so a run can set another, as the sub-ADC pair's 1.25 V will need. A pattern source steps the differential input in the middle of each reset phase, and a DC source in series with it carries the search's own input. Full scale is one supply, differential.
+The inputs are ideal sources about a common mode of 0.6 V, except in the kickback run. The common mode is the deck's parameter ``common``, so a run can set another, as the sub-ADC pair's 1.25 V will need. A pattern source steps the differential input in the middle of each reset phase, and a behavioural source in series with it adds the search's own input halfway through the first reset phase (*Numerics*). Full scale is one supply, differential.
 
 Runs
 ----
@@ -215,3 +215,5 @@ Run cost
 Each figure is from ``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner CORNER --at vdd=VDD -j 1`` on the built block's extracted netlist, and it includes the extraction and the post script. The earlier bench ran from a copy of commit efbf1fc and this bench from a copy of the work tree that became commit 3061c6d. The four runs of each column pair ran side by side, twice, which gave the two figures in each cell. Both points are now under the 40 s budget of one run, except ss -40 C in the slower pair, and ``snelatch:decision_run_cost`` stays on ``signoff/pending`` until the compact layout brings the cost per iteration down as well.
 
 The whole ``signoff run`` of the built block (spec and faults) took 1424 s of user CPU and 4 minutes 53 s of wall time with ``-j 7`` on the same work tree (``/usr/bin/time``).
+
+The whole of ``.ci/run`` on a clean clone of commit b2b92c7 took 2229 s of user CPU and 77 s of system CPU, and 488 s of wall time on this 8-core machine (``/usr/bin/time bash .ci/run`` with an empty HOME and ``shared/`` beside the clone). That is within the 6000 s of CPU that 60 minutes on two cores allow, against 11,277 to 20,842 s in the CI runs of the four landings before this bench. ``make tables`` is still over its own budget (``snelatch:tables_budget``).
