@@ -3,7 +3,7 @@ import dataclasses
 import pytest
 
 from snelatch import netlist as writer, sizes
-from snelatch.layout import LayoutError, centroid, devices, floorplan, magic, symmetry
+from snelatch.layout import LayoutError, centroid, devices, floorplan, magic, placement, ring, routing, symmetry
 from snelatch.spice import netlist
 from snelatch.layout.__main__ import main
 from snelatch.layout import rules
@@ -19,7 +19,7 @@ def test_netlist_holds_the_pair_and_49_entries():
     circuit = flat(text)
     assert circuit.ports == ["clk", "inp", "inn", "outp", "outn", "valid", "vdd", "vss"]
     assert len(circuit.transistors) == 49
-    plus, minus = floorplan.input_pair(circuit)
+    plus, minus = placement.input_pair(circuit)
     assert (plus.gate, minus.gate, plus.source) == ("inp", "inn", minus.source)
 
 
@@ -89,11 +89,11 @@ def fake_shape(fingers, pitch):
 
 @pytest.mark.parametrize("pitch, direct", [(rules.um(0.44), False), (rules.um(1.19), True)])
 def test_no_two_stub_columns_of_a_row_come_closer_than_the_gap(pitch, direct):
-    cells = [floorplan.Cell(f"c{index}", fake_shape(fingers, pitch), ["a"] * (fingers + 1), ["g"] * fingers,
+    cells = [placement.Cell(f"c{index}", fake_shape(fingers, pitch), ["a"] * (fingers + 1), ["g"] * fingers,
                             ["t"] * fingers) for index, fingers in enumerate([1, 3, 2, 1])]
     assert all(cell.direct == direct for cell in cells)
-    floorplan.place_row(cells, 0, -rules.COLUMN_GAP)
-    columns = sorted(pin.x for cell in cells for pin in floorplan.cell_pins(cell, 0))
+    placement.place_row(cells, 0, -rules.COLUMN_GAP)
+    columns = sorted(pin.x for cell in cells for pin in placement.cell_pins(cell, 0))
     assert len(columns) == sum(len(cell.strips) + (len(cell.gates) if direct else 1) for cell in cells)
     assert min(right - left for left, right in zip(columns, columns[1:])) >= rules.COLUMN_GAP
 
@@ -101,16 +101,16 @@ def test_no_two_stub_columns_of_a_row_come_closer_than_the_gap(pitch, direct):
 def test_a_gate_pad_just_too_close_to_a_strip_takes_a_bar():
     near = fake_shape(1, 2 * rules.COLUMN_GAP - 1)
     far = fake_shape(1, 2 * rules.COLUMN_GAP + 60)
-    assert not floorplan.direct_gates(near)
-    assert floorplan.direct_gates(far)
+    assert not placement.direct_gates(near)
+    assert placement.direct_gates(far)
 
 
 def test_tracks_share_a_row_only_when_their_spans_are_apart():
-    band = floorplan.Band("test", "n", [])
+    band = routing.Band("test", "n", [])
     far = rules.METAL3_SPACE + 2 * rules.STUB_END
-    band.pins = [floorplan.Pin("a", 0), floorplan.Pin("a", 400), floorplan.Pin("b", 400 + far),
-                 floorplan.Pin("b", 800 + far), floorplan.Pin("c", 400 + far - 1), floorplan.Pin("c", 500 + far)]
-    floorplan.pack_tracks(band, {})
+    band.pins = [routing.Pin("a", 0), routing.Pin("a", 400), routing.Pin("b", 400 + far),
+                 routing.Pin("b", 800 + far), routing.Pin("c", 400 + far - 1), routing.Pin("c", 500 + far)]
+    routing.pack_tracks(band, {})
     assert band.tracks["a"] == band.tracks["b"] == 0
     assert band.tracks["c"] == 1
 
@@ -121,13 +121,13 @@ def test_tracks_share_a_row_only_when_their_spans_are_apart():
 def first_cut_layout(tmp_path_factory):
     text = writer.write(sizes.load(ROOT / "sizes" / "sar_comparator.json"), plain=True)
     circuit = flat(text)
-    shapes = devices.probe(floorplan.variants(circuit), tmp_path_factory.mktemp("devices"))
+    shapes = devices.probe(placement.variants(circuit), tmp_path_factory.mktemp("devices"))
     return circuit, floorplan.build(circuit, shapes)
 
 
 def test_drawn_pair_has_one_centroid_and_its_full_width(first_cut_layout):
     circuit, layout = first_cut_layout
-    plus, minus = floorplan.input_pair(circuit)
+    plus, minus = placement.input_pair(circuit)
     middles = {}
     for side in (plus, minus):
         fingers = [finger for finger in layout.fingers if finger.owner == side.name]
@@ -188,12 +188,12 @@ def test_a_missing_probe_label_fails_the_check(first_cut_layout, net):
 
 def test_dummies_keep_the_pair_length_and_are_tied_to_the_ring_alone(first_cut_layout):
     circuit, layout = first_cut_layout
-    plus, _ = floorplan.input_pair(circuit)
+    plus, _ = placement.input_pair(circuit)
     for band in layout.bands[:2]:
         first, last = band.cells[0], band.cells[-1]
         assert first.shape.variant.l == last.shape.variant.l == plus.l
         assert (first.butted, last.butted) == ("left", "right")
-        assert floorplan.cell_pins(first, 0) == floorplan.cell_pins(last, 0) == []
+        assert placement.cell_pins(first, 0) == placement.cell_pins(last, 0) == []
         for dummy in (first, last):
             diffusion = dummy.shape.diffusion.moved(dummy.x, dummy.y)
             gaps = [max(tap.x0 - diffusion.x1, diffusion.x0 - tap.x1) for tap in layout.taps
@@ -203,9 +203,9 @@ def test_dummies_keep_the_pair_length_and_are_tied_to_the_ring_alone(first_cut_l
 
 def test_every_input_finger_is_within_reach_of_the_guard_ring(first_cut_layout):
     circuit, layout = first_cut_layout
-    names = {side.name for side in floorplan.input_pair(circuit)}
+    names = {side.name for side in placement.input_pair(circuit)}
     diffusions = [finger.diffusion for finger in layout.fingers if finger.owner in names]
-    reach = floorplan.guard_reach(layout.taps, diffusions)
+    reach = ring.guard_reach(layout.taps, diffusions)
     assert reach == layout.reach
     assert set(reach) == {"left", "right", "bottom", "top"}
     assert max(reach.values()) < rules.GUARD_REACH
@@ -215,7 +215,7 @@ def test_every_input_finger_is_within_reach_of_the_guard_ring(first_cut_layout):
 
 def ring_taps(x0, y0, x1, y1):
     """The four sides of a ring 0.5 um wide whose inner edge is the box given."""
-    return floorplan.ring_sides(devices.Box(x0 - 100, y0 - 100, x1 + 100, y1 + 100), 100)
+    return ring.ring_sides(devices.Box(x0 - 100, y0 - 100, x1 + 100, y1 + 100), 100)
 
 
 def finger(x, y, width=200):
@@ -228,42 +228,42 @@ def test_a_finger_at_the_reach_passes_and_one_step_further_fails(side):
         gaps = {"left": 100, "bottom": 100, "right": 100, "top": 100, side: gap}
         taps = ring_taps(-gaps["left"], -gaps["bottom"], 200 + gaps["right"], 800 + gaps["top"])
         if passes:
-            assert floorplan.guard_reach(taps, [finger(0, 0)])[side] == rules.GUARD_REACH
+            assert ring.guard_reach(taps, [finger(0, 0)])[side] == rules.GUARD_REACH
         else:
             with pytest.raises(LayoutError, match=f"from the {side} side"):
-                floorplan.guard_reach(taps, [finger(0, 0)])
+                ring.guard_reach(taps, [finger(0, 0)])
 
 
 @pytest.mark.parametrize("flip", [False, True])
 def test_the_farthest_outer_finger_sets_the_reach_in_either_order(flip):
     fingers = [finger(300, 100, 600), finger(350, 1000, 600)]
-    reach = floorplan.guard_reach(ring_taps(0, 0, 1000, 1900), fingers[::-1] if flip else fingers)
+    reach = ring.guard_reach(ring_taps(0, 0, 1000, 1900), fingers[::-1] if flip else fingers)
     assert reach == {"left": 350, "bottom": 100, "right": 100, "top": 100}
 
 
 def test_a_finger_behind_another_does_not_count():
     fingers = [finger(100, 100, 500), finger(600, 100, 500), finger(1100, 100, 500)]
-    reach = floorplan.guard_reach(ring_taps(0, 0, 1700, 1000), fingers)
+    reach = ring.guard_reach(ring_taps(0, 0, 1700, 1000), fingers)
     assert reach == {"left": 100, "bottom": 100, "right": 100, "top": 100}
 
 
 def test_a_tongue_of_the_ring_counts_as_ring():
     taps = ring_taps(0, 0, 1000, 1000) + [devices.Box(0, 100, 200, 900)]
-    assert floorplan.guard_reach(taps, [finger(500, 100, 400)])["left"] == 300
+    assert ring.guard_reach(taps, [finger(500, 100, 400)])["left"] == 300
     with pytest.raises(LayoutError, match="from the left side"):
-        floorplan.guard_reach(taps[:-1], [finger(500, 100, 400)])
+        ring.guard_reach(taps[:-1], [finger(500, 100, 400)])
 
 
 def test_the_reach_fails_without_fingers_or_with_an_open_ring():
     taps = ring_taps(0, 0, 400, 1000)
     with pytest.raises(LayoutError, match="no input finger"):
-        floorplan.guard_reach(taps, [])
+        ring.guard_reach(taps, [])
     left_open = [box for box in taps if box.x1 != 0]
     assert len(left_open) == 3
     with pytest.raises(LayoutError, match="no guard ring on its left"):
-        floorplan.guard_reach(left_open, [finger(100, 100)])
+        ring.guard_reach(left_open, [finger(100, 100)])
     with pytest.raises(LayoutError, match="has no guard ring"):
-        floorplan.guard_reach(taps, [finger(600, 100)])
+        ring.guard_reach(taps, [finger(600, 100)])
 
 
 # Mirror symmetry of the latch and the logic after it
@@ -273,7 +273,7 @@ LATCH_PAIRS = {("latch.p", "latch.q"), ("x", "y"), ("inp", "inn"), ("xb", "yb"),
 
 def test_twins_are_found_from_the_input_pair_outwards():
     circuit = flat(writer.write(sizes.load(ROOT / "sizes" / "sar_comparator.json"), plain=True))
-    plus, minus = floorplan.input_pair(circuit)
+    plus, minus = placement.input_pair(circuit)
     mirror = symmetry.find(circuit, plus, minus, {"vdd", "vss"})
     twins = {one.name: other.name for one, other in mirror.twins.items()}
     assert twins["latch.cross_np"] == "latch.cross_nn"
@@ -351,7 +351,7 @@ def test_a_centred_cell_taller_than_its_row_stays_inside_its_band(tmp_path):
     chosen = sizes.load(ROOT / "sizes" / "sar_comparator.json")
     chosen["equal_out"] = dataclasses.replace(chosen["equal_out"], w=10.0)
     circuit = flat(writer.write(chosen, plain=True))
-    layout = floorplan.build(circuit, devices.probe(floorplan.variants(circuit), tmp_path / "devices"))
+    layout = floorplan.build(circuit, devices.probe(placement.variants(circuit), tmp_path / "devices"))
     middle = [(band, cell) for band in layout.bands for cell in band.middle]
     assert any(cell.shape.height > max(other.shape.height for other in band.cells) for band, cell in middle)
     for band, cell in middle:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..spice import netlist
 from ..spice.netlist import NetlistError
-from . import LayoutError, devices, floorplan, magic
+from . import LayoutError, devices, floorplan, magic, placement
 from .rules import text
 
 
@@ -19,7 +19,7 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         circuit = netlist.read(args.netlist)
-        shapes = devices.probe(floorplan.variants(circuit), folder / "devices")
+        shapes = devices.probe(placement.variants(circuit), folder / "devices")
         layout = floorplan.build(circuit, shapes)
     except (LayoutError, NetlistError) as error:
         sys.exit(f"snelatch layout: {error}")
