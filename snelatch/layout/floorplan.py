@@ -8,7 +8,7 @@ from .placement import (LATCH_STEPS, PROBES, Finger, centre_cell, fill, gate_onl
                         logic_groups, nearness, order, pair_rows, place, place_centred, place_pair_row, place_row,
                         rows_needed, split, supplies)
 from .ring import finger_diffusion, guard_reach, guard_ring, tap, tie_to_ring
-from .routing import (TOP, Band, Pin, assign_columns, pack_crossing, pack_mirrored, pack_pair, pack_tracks,
+from .routing import (TOP, Band, Pin, assign_columns, pack_crossing, pack_mirrored, pack_pair, pack_tracks, reorder,
                       riser_units, route_band, square)
 
 
@@ -213,6 +213,14 @@ def draw(circuit, shapes, extra):
             below = band
     height = y - r.BAND_GAP
 
+    # Tracks spread over the height that the cells give a band, because metal3 beside metal3 at its least spacing
+    # triples a track's capacitance. The two rows of the pair keep one pitch, so that the half turn still holds
+    for band in bands:
+        if band.kind in ("n", "p", "pair") and band.count > 1:
+            band.pitch = max(r.TRACK_PITCH, (band.top - band.y0 - r.TRACK) // (band.count - 1))
+        if band.kind in ("n", "p"):
+            reorder(band)
+
     # Cells, gate bars, stubs and tracks
     paint, labels, placed, fingers, routing = [], [], [], [], []
     for band in bands:
@@ -231,7 +239,9 @@ def draw(circuit, shapes, extra):
                     x0, x1 = cell.via - r.VIA1 // 2 - r.VIA1_METAL, cell.x + pads[-1].x1
                 if cell in band.middle:
                     x1 = width - x0
-                paint.append(("metal1", Box(x0, base_y + pads[0].y0, x1, base_y + pads[0].y1)))
+                bar = Box(x0, base_y + pads[0].y0, x1, base_y + pads[0].y1)
+                paint.append(("metal1", bar))
+                routing.append((cell.gates[0], "metal1", bar))
         route_band(band, paint, routing)
 
     # Risers, port labels and probe labels

@@ -145,7 +145,10 @@ def cell_pins(cell, offset):
     if cell.butted:
         return []
     shape = cell.shape
-    pins = [Pin(net, cell.x + strip.cx, offset + strip.cy, "y") for net, strip in zip(cell.strips, shape.strips)]
+    margin = r.VIA1 // 2 + r.VIA1_METAL
+    pins = [Pin(net, cell.x + strip.cx, offset + strip.cy, "y",
+                reach=(max(0, strip.cy - strip.y0 - margin), max(0, strip.y1 - strip.cy - margin)))
+            for net, strip in zip(cell.strips, shape.strips)]
     if cell.direct:
         pins += [Pin(net, cell.x + pad.cx, offset + pad.cy) for net, pad in zip(cell.gates, shape.pads)]
     else:
@@ -456,7 +459,7 @@ def place(bands, width, base, halves, ring_right, mirror, crossing, supplies, ta
             for cell, image in zip(band.cells, band.images):
                 image.x = width - cell.x - cell.shape.width
                 image.via = None if cell.via is None else width - cell.via
-            pins += [Pin(mirror.net(pin.net), width - pin.x, pin.y, pin.along) for pin in pins]
+            pins += [Pin(mirror.net(pin.net), width - pin.x, pin.y, pin.along, reach=pin.reach) for pin in pins]
             for cell in band.middle:
                 pins += cell_pins(cell, band.offset)
                 # A centred cell's gate takes a via on either side, so that its net stays its own mirror image

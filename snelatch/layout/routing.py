@@ -20,12 +20,15 @@ CROWDING = 4 * r.RISER_PITCH
 class Pin:
     """A terminal's via, with y above the band's bottom; a via with no y sits on its net's track.
 
-    `part` splits a net into wires of its own in one band: a leg on one side of the centre line, or a shield."""
+    `part` splits a net into wires of its own in one band: a leg on one side of the centre line, or a shield.
+    `reach` is how far a source or drain strip runs below and above y, less the via's metal1, so that the via can
+    move along it to meet its track and the stub shrinks to nothing."""
     net: str
     x: int
     y: int = None
     along: str = "x"
     part: str = ""
+    reach: tuple = (0, 0)
 
     @property
     def wire(self):
@@ -59,6 +62,7 @@ class Band:
     columns: dict = field(default_factory=dict)
     shield: str = None
     upside: bool = False
+    pitch: int = r.TRACK_PITCH
 
     @property
     def mirrored(self):
@@ -73,8 +77,8 @@ class Band:
 
     def track_y(self, net):
         if self.upside:
-            return self.top - r.TRACK // 2 - self.tracks[net] * r.TRACK_PITCH
-        return self.y0 + r.TRACK // 2 + self.tracks[net] * r.TRACK_PITCH
+            return self.top - r.TRACK // 2 - self.tracks[net] * self.pitch
+        return self.y0 + r.TRACK // 2 + self.tracks[net] * self.pitch
 
 
 @dataclass
@@ -372,7 +376,10 @@ def route_band(band, paint, routing=None):
         drawn.append((wire_net(wire), "metal3", Box(low, y - r.TRACK // 2, high, y + r.TRACK // 2)))
     for pin in band.pins:
         track = band.track_y(pin.wire)
-        via = track if pin.y is None else band.y0 + pin.y
+        if pin.y is None:
+            via = track
+        else:
+            via = min(max(track, band.y0 + pin.y - pin.reach[0]), band.y0 + pin.y + pin.reach[1])
         low = min(via - r.VIA1 // 2 - r.VIA1_METAL, track - r.VIA2 // 2 - r.VIA2_METAL2)
         high = max(via + r.VIA1 // 2 + r.VIA1_METAL, track + r.VIA2 // 2 + r.VIA2_METAL2)
         drawn.append((pin.net, "metal2", Box(pin.x - r.STUB // 2, low, pin.x + r.STUB // 2, high)))
@@ -387,3 +394,32 @@ def route_band(band, paint, routing=None):
     paint += [(layer, box) for _, layer, box in drawn]
     if routing is not None:
         routing += drawn
+
+
+def stub(pin, y):
+    """How far a pin's via must travel from where it sits to a track at y above the band's bottom."""
+    low, high = pin.y - pin.reach[0], pin.y + pin.reach[1]
+    return max(0, low - y, y - high)
+
+
+def reorder(band):
+    """Swap whole tracks of a band while that shortens its stubs, so that each wire runs where its pins meet it."""
+    rows = sorted(set(band.tracks.values()))
+    pins = {row: [pin for pin in band.pins if pin.y is not None and band.tracks.get(pin.wire) == row] for row in rows}
+    heights = {row: (band.top - r.TRACK // 2 - row * band.pitch if band.upside
+                     else band.y0 + r.TRACK // 2 + row * band.pitch) - band.y0 for row in rows}
+    where = {row: row for row in rows}
+
+    def cost(row, place):
+        return sum(stub(pin, heights[place]) for pin in pins[row])
+
+    improved = True
+    while improved:
+        improved = False
+        for one in rows:
+            for other in rows:
+                a, b = where[one], where[other]
+                if one < other and cost(one, b) + cost(other, a) < cost(one, a) + cost(other, b):
+                    where[one], where[other] = b, a
+                    improved = True
+    band.tracks = {wire: where[row] for wire, row in band.tracks.items()}
