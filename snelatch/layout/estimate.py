@@ -53,6 +53,9 @@ def coefficients(tech=None):
     area, perimeter, sidewall, offset, overlap, side_overlap = {}, {}, {}, {}, {}, {}
     halo = None
     section = False
+    # The extract section holds the values of several variants of its style, and Magic extracts with the default
+    # one, written (). A line counts only where the variants above it include that one or are all, written *
+    default = True
     for line in tech.read_text().splitlines():
         words = line.split()
         if not words:
@@ -61,6 +64,14 @@ def coefficients(tech=None):
             section = True
         elif section and words[0] == "end":
             break
+        elif section and words[0] == "style" and len(words) > 1:
+            if halo is not None or area:
+                break
+        elif section and words[0] == "variants":
+            chosen = "".join(words[1:]).split(",")
+            default = "*" in chosen or "()" in chosen
+        elif not default:
+            continue
         elif section and words[0] == "sidehalo":
             halo = float(words[1])
         elif section and len(words) >= 4 and words[0] in ("defaultareacap", "defaultperimeter", "defaultsidewall"):
