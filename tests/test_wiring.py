@@ -1,0 +1,145 @@
+import importlib.util
+
+import pytest
+
+from conftest import ROOT
+
+spec = importlib.util.spec_from_file_location("wiring_run", ROOT / "studies/wiring/run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
+
+INSTANCES = ["xlatch", "xbuffers"]
+NETS = {"x", "y", "xb", "latch.q", "vdd", "vss"}
+
+EXTRACTED = """* made-up block, extracted by Magic
+.subckt sar_comparator x y xb vdd vss
+X0 xlatch_q__a_637_1234t5 x__label0xt4 y__label1xt1 vss sky130_fd_pr__nfet_01v8_lvt
++ ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=0.15
+Cw0 x__label0xn1 y__label1xn0 2e-16
+Cw1 x__a_10_20n0 vss 3.5e-16
+Cw2 x__a_30_40n2 vdd 1.5e-16
+Cw3 xlatch_q__a_637_1234n0 vss 4e-16
+Cw4 xb__a_281_6596n1 xlatch_q 1e-16
+Rw0 x x__label0xn1 12.5
+Rw1 x__label0xn1 x__a_10_20n0 30.0
+Rw2 xlatch_q xlatch_q__a_637_1234t5 4.2
+.ends sar_comparator
+"""
+
+
+def extracted(tmp_path, text=EXTRACTED):
+    path = tmp_path / "sar_comparator.spice"
+    path.write_text(text)
+    return run.wiring(run.elements(path), run.renamer(INSTANCES, NETS))
+
+
+# Reading the extraction
+
+def test_coupling_capacitor_counts_on_both_nets(tmp_path):
+    nets = extracted(tmp_path)
+    assert nets["y"].capacitance == pytest.approx(0.2)
+    assert nets["y"].capacitors == 1
+    assert nets["xb"].capacitance == pytest.approx(0.1)
+    assert nets["vss"].capacitance == pytest.approx(0.75)
+
+
+def test_pieces_of_a_net_add_up(tmp_path):
+    nets = extracted(tmp_path)
+    assert nets["x"].capacitance == pytest.approx(0.2 + 0.35 + 0.15)
+    assert nets["x"].capacitors == 3
+    assert nets["x"].resistors == 2
+
+
+def test_hierarchical_name_maps_to_the_flattened_net(tmp_path):
+    nets = extracted(tmp_path)
+    assert nets["latch.q"].capacitance == pytest.approx(0.5)
+    assert nets["latch.q"].resistors == 1
+    assert not any(name.startswith("xlatch") for name in nets)
+
+
+def test_net_the_schematic_lacks_fails(tmp_path):
+    with pytest.raises(run.StudyError, match="xoutputs_held is no net of the schematic"):
+        extracted(tmp_path, EXTRACTED.replace("Cw4 xb__a_281_6596n1", "Cw4 xoutputs_held__a_1_2n0"))
+
+
+def test_totals_count_every_element(tmp_path):
+    path = tmp_path / "sar_comparator.spice"
+    path.write_text(EXTRACTED)
+    assert run.totals(run.elements(path)) == {"resistors": 3, "capacitors": 5}
+
+
+@pytest.mark.parametrize("line", [
+    "Cw5 x__a_1_2n0 vss 2.0e-1x6",
+    "Cw5 x__a_1_2n0 2e-16",
+    "Cw5 x__a_1_2n0 vss 2e-16 m=2",
+    "Cw5 x__a_1_2n0 vss nan",
+    "Cw5 __a_1_2n0 vss 2e-16",
+])
+def test_garbled_capacitor_fails(tmp_path, line):
+    with pytest.raises(run.StudyError):
+        extracted(tmp_path, EXTRACTED.replace(".ends", line + "\n.ends"))
+
+
+def test_garbled_resistor_fails(tmp_path):
+    with pytest.raises(run.StudyError, match="'12,5' is not a number"):
+        extracted(tmp_path, EXTRACTED.replace("12.5", "12,5"))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(run.StudyError, match="cannot read the extracted netlist"):
+        run.elements(tmp_path / "absent.spice")
+
+
+def test_file_without_subcircuit_fails(tmp_path):
+    path = tmp_path / "sar_comparator.spice"
+    path.write_text("\n".join(line for line in EXTRACTED.splitlines() if not line.startswith(".")))
+    with pytest.raises(run.StudyError, match="no .subckt"):
+        run.elements(path)
+
+
+# Report
+
+def test_net_of_the_estimate_missing_from_the_extraction_fails(tmp_path):
+    nets = extracted(tmp_path)
+    estimates = {"x": 0.6, "y": 0.25, "xb": 0.1, "latch.q": 0.4, "latch.common": 1.3}
+    with pytest.raises(run.StudyError, match="no wiring on latch.common"):
+        run.signal_rows(estimates, nets, NETS)
+
+
+def test_net_missing_from_the_estimate_fails(tmp_path):
+    with pytest.raises(run.StudyError, match="the estimate has no xb"):
+        run.signal_rows({"x": 0.6, "y": 0.25, "latch.q": 0.4}, extracted(tmp_path), NETS)
+
+
+def test_ratio_of_estimate_to_extraction(tmp_path):
+    estimates = {"x": 0.56, "y": 0.25, "xb": 0.1, "latch.q": 0.4}
+    rows = run.signal_rows(estimates, extracted(tmp_path), NETS)
+    assert [row[0] for row in rows] == ["latch.q", "x", "xb", "y"]
+    net, estimate, wire, ratio, resistors = rows[1]
+    assert (net, resistors) == ("x", 2)
+    assert wire == pytest.approx(0.7)
+    assert ratio == pytest.approx(0.56 / 0.7)
+    assert "| x | 0.56 | 0.70 | 0.80 | 2 |" in run.report("made.spice", "schematic.spice", rows, [], {
+        "resistors": 3, "capacitors": 5})
+
+
+def test_latch_ratio_and_first_line(tmp_path):
+    nets = extracted(tmp_path)
+    nets["latch.p"] = run.Wiring(0.9, 1, 2)
+    devices = {"x": 2.8e-15, "y": 1e-15, "latch.p": 3e-15, "latch.q": 2e-15}
+    rows = run.latch_rows(devices, nets)
+    assert rows[0] == ("x", pytest.approx(2.8), pytest.approx(0.7), pytest.approx(0.25))
+    text = run.report("made.spice", "schematic.spice", [], rows, {"resistors": 3, "capacitors": 5})
+    first = text.splitlines()[0]
+    assert first.startswith("Generated by `python3 studies/wiring/run.py`") and "`made.spice`" in first
+    assert "| latch.p | 3.00 | 0.90 | 0.30 |" in text
+    del nets["latch.p"]
+    with pytest.raises(run.StudyError, match="no wiring on latch.p"):
+        run.latch_rows(devices, nets)
+
+
+def test_zero_extracted_capacitance_gives_no_ratio(tmp_path):
+    nets = extracted(tmp_path)
+    nets["xb"] = run.Wiring(0.0, 2, 0)
+    with pytest.raises(run.StudyError, match="extracted capacitance of xb"):
+        run.signal_rows({"x": 0.6, "y": 0.25, "xb": 0.1, "latch.q": 0.4}, nets, NETS)
