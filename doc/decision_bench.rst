@@ -138,7 +138,7 @@ Repeatability
 Results on the built block
 --------------------------
 
-The figures come from ``signoff run signoff/sar_comparator.toml -j 7`` on the work tree that became commit 3061c6d, on the extracted netlist of the built block (``push_pull_layout``). Every run of the 44 points completed. The table gives the best and worst point of each figure over the 33 points of the binding rows.
+The figures come from ``signoff run signoff/sar_comparator.toml -j 6`` on the work tree of commit 78c220a, on the extracted netlist of the built block (``push_pull_layout``) as the layout with stubs along the strips draws it (design notes, *Layout*). Every run of the 44 points completed. The table gives the best and worst point of each figure over the 33 points of the binding rows.
 
 .. list-table::
    :header-rows: 1
@@ -150,12 +150,12 @@ The figures come from ``signoff run signoff/sar_comparator.toml -j 7`` on the wo
      - worst point
    * - ``delay_ps``
      - 600 ps
-     - 1312.3 ps, ff -40 C, 1.20 V
-     - 2451.1 ps, ss -40 C, 1.17 V, and no value at 7 points
+     - 1154.1 ps, ff -40 C, 1.20 V
+     - 2087.1 ps, ss -40 C, 1.17 V, and no value at 5 points
    * - ``tau_ps``
      - 80 ps
-     - 112.4 ps, ff -40 C, 1.20 V
-     - 568.1 ps, ss -40 C, 1.17 V, and no value at ss -40 C, 1.14 V
+     - 86.0 ps, ff -40 C, 1.20 V
+     - 615.5 ps, ss -40 C, 1.14 V
    * - ``energy_fj``
      - 150 fJ
      - no value at any point
@@ -166,16 +166,16 @@ The figures come from ``signoff run signoff/sar_comparator.toml -j 7`` on the wo
      - 0 ps at every point
    * - ``kickback_mv`` (stretch)
      - 5 mV
-     - 114.7 mV, fs 125 C, 1.14 V
-     - 173.1 mV, sf -40 C, 1.20 V
+     - 117.0 mV, fs 125 C, 1.14 V
+     - 178.7 mV, sf -40 C, 1.20 V
    * - ``residue_mv``
      - recorded
-     - 0.032 mV, tt -40 C, 1.20 V
-     - 1.008 mV, sf -40 C, 1.14 V
+     - 0.170 mV, tt -40 C, 1.17 V
+     - 1.744 mV, ss 125 C, 1.14 V
    * - ``trip_mv``
      - recorded
-     - -0.220 mV, fs -40 C, 1.17 V
-     - -0.541 mV, sf 125 C, 1.14 V
+     - -0.001 mV, tt 27 C, 1.20 V
+     - -0.149 mV, sf -40 C, 1.14 V
 
 The points without a figure, and why:
 
@@ -187,14 +187,12 @@ The points without a figure, and why:
      - reason
    * - every point, ``energy_fj``
      - neither 1 mV cycle of the 640 MHz sequence holds its decision and ``valid`` at the end of its 781 ps phase, so the cycles decide nothing that the energy could be charged to
-   * - fs 125 C at 1.14 and 1.17 V, ss 125 C at 1.14, 1.17 and 1.20 V, tt 125 C at 1.14 V, ss -40 C at 1.14 V, ``delay_ps``
+   * - fs 125 C at 1.14 V, ss 125 C at 1.14, 1.17 and 1.20 V, ss -40 C at 1.14 V, ``delay_ps``
      - the positive full-scale decision before the -1 mV phase of ``history_minus`` does not end within its 781 ps phase, so the 1 mV phase does not start from the decision it must undo
-   * - ss -40 C, 1.14 V, ``tau_ps``
-     - the search run at -309.6 uV did not resolve within 10 ns, 0.5 uV from the trip point, so the search ended without a trip point
 
-At 1.05 V, the stretch row, eight of the eleven points give no delay. At all eight the positive full-scale decision before the -1 mV phase does not end within its phase, and at ss 125 C and ss -40 C the +1 mV phase also ends with the wrong decision. sf and ss -40 C give no trip point there either. The own row ``valid_flag_stale_hot`` reads 0 ps at ff, sf and fs 125 C, 1.14 V, and the planted fault ``valid_from_claims`` raises it to 157 ps at ff 125 C and 1685 ps at fs 125 C, so signoff counts the fault as caught. ``long_tail`` still cannot be shown, because ``delay_1mv_cold`` fails on the clean design.
+At 1.05 V, the stretch row, seven of the eleven points give no delay. At six of them the positive full-scale decision before the -1 mV phase does not end within its phase, and at ss 125 C and ss -40 C the +1 mV phase also ends with the wrong decision. At sf -40 C the search run at -230.5 uV does not resolve and both 1 mV phases end with the wrong decision, and ss -40 C gives no trip point there either. The own row ``valid_flag_stale_hot`` reads 0 ps at ff, sf and fs 125 C, 1.14 V, and the planted fault ``valid_from_claims`` raises it, so signoff counts the fault as caught. ``long_tail`` still cannot be shown, because ``delay_1mv_cold`` fails on the clean design.
 
-The figures of the first cut, which the earlier bench measured on commit d607004, are in the history of this page.
+The figures of the earlier layout, on commit 3061c6d, and of the first cut, which the earlier bench measured on commit d607004, are in the history of this page.
 
 Run cost
 --------
@@ -205,14 +203,17 @@ Run cost
    * - point
      - earlier bench, commit efbf1fc
      - this bench
+     - this bench, layout with stubs along the strips
    * - tt 27 C, 1.20 V
      - 44.9 s and 50.3 s user
      - 24.2 s and 28.8 s user
+     - 23.9 s user
    * - ss -40 C, 1.14 V
      - 94.0 s and 104.2 s user
      - 38.3 s and 43.7 s user
+     - 34.1 s user
 
-Each figure is from ``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner CORNER --at vdd=VDD -j 1`` on the built block's extracted netlist, and it includes the extraction and the post script. The earlier bench ran from a copy of commit efbf1fc and this bench from a copy of the work tree that became commit 3061c6d. The four runs of each column pair ran side by side, twice, which gave the two figures in each cell. Both points are now under the 40 s budget of one run, except ss -40 C in the slower pair, and ``snelatch:decision_run_cost`` stays on ``signoff/pending`` until the compact layout brings the cost per iteration down as well.
+Each figure is from ``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner CORNER --at vdd=VDD -j 1`` on the built block's extracted netlist, and it includes the extraction and the post script. The earlier bench ran from a copy of commit efbf1fc and this bench from a copy of the work tree that became commit 3061c6d. The four runs of each column pair ran side by side, twice, which gave the two figures in each cell. Both points were then under the 40 s budget of one run, except ss -40 C in the slower pair. The last column ran later on the work tree of commit 78c220a, whose layout carries less wiring and 2041 resistors against 2430, the two points side by side once, and both lie under the 40 s.
 
 The whole ``signoff run`` of the built block (spec and faults) took 1424 s of user CPU and 4 minutes 53 s of wall time with ``-j 7`` on the same work tree (``/usr/bin/time``).
 

@@ -14,7 +14,7 @@ The block
      - description
    * - ``clk``
      - input
-     - SAR clock. High evaluates, low resets. About 98 fF at tt 27 C, 1.20 V, of which 28.8 fF is wiring (see *Blocks*).
+     - SAR clock. High evaluates, low resets. About 90 fF at tt 27 C, 1.20 V, of which 20.9 fF is wiring (see *Blocks* and *Layout*).
    * - ``inp``, ``inn``
      - input
      - differential input, common mode 0.6 V
@@ -54,7 +54,7 @@ The netlist has one subcircuit a block, and the generator names them after it. T
 
 When ``inp`` is above ``inn`` the input device on the ``p`` side draws more current, so ``x`` falls, ``xb`` rises and ``xbb`` falls. ``xb`` pulls ``outn`` low through its NMOS and ``xbb`` pulls ``outp`` high through its PMOS, so both outputs are driven and the keeper only holds them through the reset phase. The keeper is weak enough for the drivers to overpower it at every corner, and strong enough to hold the outputs against leakage at 125 C. In reset ``x`` and ``y`` return to the supply, both first inverters go low and both second inverters high, and every driver is off.
 
-There is no clock buffer. The tail, the resets and the equalizers take ``clk`` straight from the pin, which puts about 69 fF on it at tt 27 C, 1.20 V on the schematic (the ``decision`` bench's ``clock_energy_fj`` of 99.8 fJ over VDD squared, ``studies/speed/results/push_pull_layout.md``), and the layout adds 28.8 fF of wiring. The SAR's 500 ohm clock driver then gives a time constant of about 49 ps. The equalizers are what lets the latch reset within a 781 ps phase after a full-scale decision. Without them the native pair, which still sees the full-scale input in the first half of the reset, leaves ``p`` and ``q`` apart and the next 1 mV decision repeats the previous one.
+There is no clock buffer. The tail, the resets and the equalizers take ``clk`` straight from the pin, which puts about 69 fF on it at tt 27 C, 1.20 V on the schematic (the ``decision`` bench's ``clock_energy_fj`` of 99.8 fJ over VDD squared, ``studies/speed/results/push_pull_layout.md``), and the layout adds 20.9 fF of wiring. The SAR's 500 ohm clock driver then gives a time constant of about 45 ps. The equalizers are what lets the latch reset within a 781 ps phase after a full-scale decision. Without them the native pair, which still sees the full-scale input in the first half of the reset, leaves ``p`` and ``q`` apart and the next 1 mV decision repeats the previous one.
 
 Valid flag
 ----------
@@ -75,34 +75,159 @@ Layout
 
 The latch and the logic after it are drawn as mirror images about the centre line of the input pair, so that ``p`` and ``q``, ``x`` and ``y``, ``inp`` and ``inn``, ``xb`` and ``yb`` and the two outputs each see the same wiring. Each transistor sits opposite its twin, a net and its image take the same track in every row and mirrored risers, and ``clk`` comes down a single riser on the centre line. The two equalizers join a net to its own image, so each is its own twin and sits on the centre line with a gate bar and a via on either side. Every transistor on ``x`` and ``y`` (the cross pair, the resets of ``x`` and ``y``, the equalizer and the first inverters) sits in the n row and the p row right above the pair, with the crossing band of ``x`` and ``y`` between them. The rows of the chain after the latch follow above. The lower row of the input pair is drawn upside down, which lets a half turn map the array onto itself with the sides exchanged. The ports are labelled on their risers in the top cell, and so are ``x`` and ``y``, without ports, so that a bench can probe them on a netlist extracted from a layout that no longer matches the schematic.
 
-The layout is 16.36 um by 59.47 um, 987 um2 by signoff's bounding box, and its abstract is ``views/sar_comparator.lef``. The table gives the wiring capacitance of the main nets in the netlist that ``signoff extract`` writes, summed over every capacitor on the net. Each net and its mirror image carry the same figure within 0.12 percent, and the two valid products within 0.4 percent.
+Each terminal reaches a metal3 track of its net in its own row through a via stack and, where it needs one, a metal2 stub. A source or drain via sits where its metal1 strip meets its track, so a strip that its track crosses needs no stub at all. The tracks of a row are spread evenly over the height that its cells give it, and then swapped as whole tracks while that shortens the stubs. Metal4 risers join a net's tracks in different rows. The package ``snelatch.layout`` does this in steps, one module each: ``placement`` (rows and the place of each cell along them), ``routing`` (stubs, tracks, risers and crossings), ``ring`` (the pair's guard ring and the row taps), ``floorplan`` (the heights and the drawing) and ``estimate`` (route lengths and wiring capacitance without Magic).
+
+The layout is 16.36 um by 59.47 um, 987 um2 by signoff's bounding box, and its abstract is ``views/sar_comparator.lef``. Its extracted netlist holds 2041 resistors and 732 capacitors, against 2430 and 734 before. The table gives the wiring capacitance of the main nets in the netlist that signoff extracts, summed over every capacitor on the net, so a coupling capacitor counts on both of its nets. The figures of this layout come from the wiring study (``studies/wiring``, run on the extraction of ``signoff run --only drc,lvs,pex`` on commit af435cf), those of the earlier layout from the design notes of commit 3061c6d, and the device capacitance of the latch nodes from the study's operating point at the latch's metastable point, tt 27 C, 1.20 V on the schematic.
 
 .. list-table:: Wiring capacitance, extracted
    :header-rows: 1
 
    * - net
-     - fF
+     - earlier layout (fF)
+     - this layout (fF)
+     - devices on the net (fF)
    * - ``x``, ``y``
      - 17.9
-   * - ``clk``
-     - 28.8
+     - 12.3
+     - 31.3
    * - ``p``, ``q``
      - 24.7
+     - 20.3
+     - 61.1
    * - pair's common source
      - 18.4
+     - 16.4
+     -
+   * - ``clk``
+     - 28.8
+     - 20.9
+     -
    * - ``xb``, ``yb``
      - 17.8
+     - 14.6
+     -
    * - ``xbb``, ``ybb``
      - 13.8
+     - 12.3
+     -
    * - ``outp``, ``outn``
      - 18.4
+     - 17.0
+     -
 
-Most of it is not the transistors' own. Putting the latch rows beside the pair and the equalizers on the centre line took ``x`` from 37.5 to 14.5 fF and ``clk`` from 42.9 to 25.4 fF at the study's sizes (``push_pull_isolated``), and the stronger resets of the built sizes add back about 3 fF. The chain's nets cross most rows, because the valid gate's products tie ``xb``, ``ybb``, ``outp`` and ``clk`` together, and most of the capacitance of ``xb`` is to the full-width supply tracks of the rows it crosses.
+No latch node carries more wiring than devices. Each net and its mirror image carry the same figure within 0.3 percent, and the two valid products within 2.5 percent. Most of the wiring is not length but the coupling between neighbours. Metal3 and metal4 are 0.845 um thick, and the kit gives 106 aF per um between two metal3 tracks at their least spacing of 0.30 um, against 86 aF per um from a lone track to the substrate. So a track between two neighbours carries about 2.5 times the capacitance of a lone one. The estimate splits the wiring of each net by its parts, and on the earlier layout 59 to 74 percent of each signal net's wiring was sidewall coupling on one layer, in the tracks, the risers and the transistors' own metal1 strips. Spreading the tracks and taking the stubs off the strips cut that part. The m4 risers of the chain's nets, which run side by side over most of the block, are now the largest part of ``xb`` and ``outp``.
+
+The area row's 400 um2 is not met. The rows are as tall as their tracks, the input pair's array sets the width, and the trials below that folded the devices or packed the p cells closer gave larger layouts, because the rows then needed more tracks or more of them.
+
+Route lengths without Magic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m snelatch.layout.estimate NETLIST`` prints each net's route length on each metal, its vias and its wiring capacitance for the sizes in a netlist, in about a second and without Magic. It draws the same layout as ``make layout``, with each transistor's shape taken from ``snelatch/layout/shapes.json`` in place of Magic's drawing. That table is generated by ``python3 -m snelatch.layout.shapes`` from Magic's SKY130 device generator, and a test holds its shapes equal to Magic's, box by box, at 25 sizes outside its references and at every cell of the built block. The capacitance takes the kit's own area, perimeter, sidewall and overlap figures from Magic's technology file, couples each edge of a wire to the nearest wire beside it on the same layer, and adds the crossings of one metal over another. The sizer can use the lengths with the kit's capacitance per um of each layer, ``Coefficients.per_um``, or the estimate's capacitance directly. *Second computation of tau and energy*, section *Wiring capacitance*, compares it with the extraction net by net.
+
+Trials towards a compact floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives what each change did to the extracted layout. Each trial was drawn on a copy of the work tree, checked in DRC and LVS and extracted with ``signoff run --only drc,lvs,pex``, and the ``decision`` deck of the signoff run folder was run by hand on its extraction at tt 27 C, 1.20 V and ss -40 C, 1.14 V with one ngspice thread. None of the copies was kept. The by-hand runs use their own ``.spiceinit``, and at ss -40 C the landed layout gave 2449 ps by hand where the signoff run gives no value for the -1 mV phase (below), so the by-hand figures compare among themselves only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 8 8 8 8 10 10
+
+   * - trial
+     - area (um2)
+     - ``x`` (fF)
+     - ``p`` (fF)
+     - ``xb`` (fF)
+     - ``outp`` (fF)
+     - tt 27 C (ps)
+     - ss -40 C (ps)
+   * - earlier layout
+     - 987
+     - 17.9
+     - 24.7
+     - 17.8
+     - 18.4
+     - 1670
+     - 3032
+   * - devices folded to 2 um fingers, p cells spaced by their diffusion, crossings inside the rows between shields, rows chosen by the estimate
+     - 1120
+     - 17.1
+     - 19.4
+     - 15.4
+     - 19.0
+     - 1673
+     - not run
+   * - the same, with one latch row for each equalizer and the ``x``-``y`` equalizer in two halves
+     - 1077
+     - 15.1
+     - 20.4
+     - 14.3
+     - 20.3
+     - trip point 1.40 mV, +1 mV decided wrongly
+     - no value
+   * - earlier layout, a shield between the two nets of each crossing
+     - 1019
+     - 18.2
+     - 24.8
+     - 18.2
+     - 19.1
+     - not run
+     - not run
+   * - earlier layout, p cells spaced by their diffusion
+     - 1123
+     - 18.1
+     - 23.5
+     - 17.3
+     - 19.0
+     - not run
+     - not run
+   * - earlier layout, source and drain vias along their strips
+     - 987
+     - 16.8
+     - 22.3
+     - 17.2
+     - 17.9
+     - 1638
+     - 3056
+   * - earlier layout, tracks spread over each row
+     - 987
+     - 13.1
+     - 23.0
+     - 15.3
+     - 19.0
+     - 1546
+     - 2352
+   * - the two above together
+     - 987
+     - 12.5
+     - 21.2
+     - 15.0
+     - 18.6
+     - 1524
+     - 2289
+   * - and the pair's tracks spread and each row's tracks in the order of shortest stubs (landed)
+     - 987
+     - 12.3
+     - 20.3
+     - 14.6
+     - 17.0
+     - 1486
+     - 2449
+   * - landed, risers moved apart after they are placed
+     - 993
+     - 13.0
+     - 21.1
+     - 12.2
+     - 16.3
+     - not run
+     - not run
+
+The second trial shows why the mirror must hold in every part of a net. Its crossings inside the rows left ``clk`` 0.91 fF from ``x`` and 0.81 fF from ``y``, and that 0.1 fF moved the trip point to 1.40 mV, so the +1 mV input decided the wrong way. The landed layout keeps every crossing in its own band, where the legs of a net and its image run mirrored, and its trip point lies within 0.15 mV of zero at all 33 points.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table compares the ``decision`` bench on the extracted netlist (``signoff sim signoff/sar_comparator.toml decision --corner C --at vdd=V -j 1``) with the speed study's run of the same sizes on the schematic (``studies/speed/results/push_pull_layout.md``). The stage times are the study's, read from the bench's history files of each run.
+The table compares the ``decision`` bench on the schematic and on the extracted netlist at the two points of the layout's targets. All four runs are ``signoff sim signoff/sar_comparator.toml decision --corner C --at vdd=V -j 1``, with ``--schematic`` for the schematic, on the work tree of commit 78c220a, whose layout is the landed one.
 
 .. list-table::
    :header-rows: 1
@@ -113,41 +238,55 @@ The table compares the ``decision`` bench on the extracted netlist (``signoff si
      - ss -40 C, 1.14 V, schematic
      - ss -40 C, 1.14 V, extracted
    * - ``delay_ps``
-     - 809
-     - 1670
-     - 1056
-     - 3049
-   * - clock, latch and chain stages (ps)
-     - 188, 246, 376
-     - 261, 677, 732
-     - 194, 297, 565
-     - 277, 1591, 1180
+     - 815.8
+     - 1486.4
+     - 1055.9
+     - no value (+1 mV 2353.8, the full-scale decision before the -1 mV phase is not made within its phase)
    * - ``tau_ps``
-     - 123
-     - 263
-     - 430
-     - no value, search steps unresolved in 10 ns
-   * - ``energy_fj``
-     - 530
-     - 683
-     - 406
-     - 429
-   * - ``clock_energy_fj``
-     - 100
-     - 147
-     - 68
-     - 110
+     - 66.0
+     - 138.6
+     - 251.1
+     - 615.5
    * - ``residue_mv``
      - 0.001
-     - 0.082
+     - 0.187
      - 0.018
-     - 0.62
+     - 1.06
    * - ``wrong_decisions`` at 640 MHz
      - 0
-     - 1
+     - 0
      - 0
      - 2
 
-Every shift is well over 10 percent, and the wiring capacitance causes most of it. We ran the history and sequence parts of the bench's deck by hand on the extracted netlist twice more, once with every wiring capacitor removed and once with every wiring resistor set to 1 mohm. Without the capacitors the delay fell from 1670 to 908 ps at tt 27 C, 1.20 V and from 3049 to 1240 ps at ss -40 C, 1.14 V, and the clock's energy went back to 101 and 69 fJ. With the resistors shorted it fell only to 1451 and 2262 ps. The clock's extra 47 fJ at tt is the 28.8 fF of ``clk`` wiring charged to 1.20 V. The latch stage grows most, because ``x``, ``y``, ``p``, ``q`` and the common source all carry wiring, and at ss -40 C the regeneration that already runs in weak inversion slows in proportion. At ss -40 C the slower reset also leaves 0.6 mV between ``x`` and ``y``, and two of the 640 MHz decisions are wrong.
+The extracted delay is 1.82 times the schematic's at tt 27 C and at least 2.23 times at ss -40 C, against the target of 1.25 times. To see which nets cause it, we ran the deck by hand on the landed extraction with the capacitors of one group of nets removed at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitors removed
+     - tt 27 C, 1.20 V (ps)
+     - ss -40 C, 1.14 V (ps)
+   * - none
+     - 1486
+     - 2449
+   * - chain: ``xb``, ``yb``, ``xbb``, ``ybb``, ``outp``, ``outn``, ``valid`` and the valid flag's own nets
+     - 1071
+     - 1744
+   * - latch: ``x``, ``y``, ``p``, ``q`` and the common source
+     - 1280
+     - 1818
+   * - ``clk``
+     - 1455
+     - not run
+   * - every wiring capacitor
+     - 907
+     - 1236
+
+The chain's nets cause most of the miss at tt 27 C and as much as the latch's at ss -40 C. Their gates are 1 to 6 um wide and drive 12 to 17 fF of wiring each, which about doubles their load, and they run through most rows, because the valid flag's products tie ``xb``, ``ybb``, ``outp`` and ``clk`` together. The clock's wiring hardly moves the delay, because the 500 ohm source charges it before the latch moves, but it costs energy. Without any wiring the block is 1.11 times its schematic at tt 27 C and 1.17 times at ss -40 C, so if the delay grows in proportion to the wiring, a layout that meets the target may carry about a fifth of today's wiring on the chain and latch nets at tt 27 C and a tenth at ss -40 C. The compact floorplan that the target needs places the chain next to the latch in signal order with short local wiring rather than long tracks and risers, which this router does not do. ``snelatch:compact_layout`` on ``signoff/pending`` keeps the miss.
 
 The first cut's layout taught us why the mirror matters. A first drawing ran ``q`` beside the internal clock and a claim, 1.6 fF to each that ``p`` did not see, and the ``decision`` bench put its trip point at -19.6 mV at tt 27 C and 1.20 V.
+
+Run cost
+~~~~~~~~
+
+One ``decision`` run on the extracted netlist took 23.9 s of user CPU at tt 27 C, 1.20 V and 34.1 s at ss -40 C, 1.14 V, within the 40 s budget (``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner C --at vdd=V -j 1``, the two runs side by side on the work tree of commit 78c220a). The whole ``signoff run signoff/sar_comparator.toml -j 6`` of that tree took 1281 s of user CPU and 4 minutes 55 s of wall time.

@@ -263,6 +263,67 @@ The largest gap in fJ is the latch's, 28.9 fJ short. Our sum has no term for cur
 
 The replay also shows where the energy goes. The latch with its pair takes 318.59 fJ of the cycle's 529.89 fJ and the clock source another 99.84 fJ, so each of the two alone is above the 150 fJ row.
 
+Wiring capacitance
+------------------
+
+The layout estimate (``python3 -m snelatch.layout.estimate``) gives each net's wiring capacitance from the drawn boxes, without Magic's extraction, and the sizer will take its wiring from it. Its formula is checked three ways. By hand, a lone metal3 track of 0.34 um carries the kit's 12.37 aF per um2 over its width and 40.99 aF per um on each long edge, 86.2 aF per um, and between two neighbours at 0.30 um it adds 74.0 aF over 0.30 + 0.40 um on each side and keeps 4.7 percent of its fringe, 212 aF per um. Against Magic, a track, a second track 0.46 um above it, a metal2 stub under both and two metal4 risers 0.76 um apart over them, extracted by Magic, agree with the estimate within 12 percent on every net (``tests/test_layout_estimate.py``). And against the extraction of the built block, net by net, in the table below. The estimate's layout is drawn from the shape table, which a test holds equal to Magic's drawing of the same block box by box, so the two columns differ by the capacitance model alone.
+
+The figures come from the wiring study (``python3 studies/wiring/run.py``) on the extraction of ``signoff run signoff/sar_comparator.toml --only drc,lvs,pex`` on commit af435cf. A coupling capacitor counts on both of its nets in both columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - estimate (fF)
+     - extracted (fF)
+     - estimate / extracted
+   * - ``x``, ``y``
+     - 9.85
+     - 12.28
+     - 0.80
+   * - ``p``, ``q``
+     - 15.64, 15.58
+     - 20.28, 20.23
+     - 0.77
+   * - pair's common source
+     - 13.00
+     - 16.38
+     - 0.79
+   * - ``inp``, ``inn``
+     - 8.54
+     - 14.27, 14.29
+     - 0.60
+   * - ``clk``
+     - 17.57
+     - 20.91
+     - 0.84
+   * - ``xb``, ``yb``
+     - 13.10
+     - 14.57
+     - 0.90
+   * - ``xbb``, ``ybb``
+     - 11.34
+     - 12.30, 12.32
+     - 0.92
+   * - ``outp``, ``outn``
+     - 16.22
+     - 16.97
+     - 0.96
+   * - ``valid``
+     - 7.31
+     - 7.07
+     - 1.03
+   * - valid products
+     - 11.42, 11.76
+     - 11.51, 11.80
+     - 0.99, 1.00
+   * - product stacks' inner nets
+     - 0.98 to 4.64
+     - 1.00 to 4.21
+     - 0.95 to 1.10
+
+The chain's nets agree within 10 percent. The estimate reads 16 to 23 percent low on the latch's nets and 40 percent low on the inputs, because it counts metal1 to metal4 only, and those nets have most of their terminals in the transistors, where the extraction also counts the poly, the local interconnect and their coupling to the diffusion. The inputs are the pair's gates, eight fingers a side of 0.9 um poly over thick oxide. A factor of 2 in either direction would show at once, so the estimate is fit for the sizer's wiring, with the latch nets' shortfall of about a fifth in mind.
+
 Commands
 --------
 
@@ -282,6 +343,6 @@ The first runs the bench in about 17 s and prints every bench figure. Its post s
 What the check does not cover
 -----------------------------
 
-We compared one point, on the schematic. The extracted netlist and the other corners and supplies were not run. Tau is compared at the metastable operating point, while the bench took it from delays over 1 mV to 1 uV steps, so the agreement says that both see the same latch at this point and no more.
+We compared one point, on the schematic. The extracted netlist and the other corners and supplies were not run. The wiring capacitance was compared on one layout, the built block's, and the estimate was not tried against the extraction of other sizes or structures, which the sizer will draw. Tau is compared at the metastable operating point, while the bench took it from delays over 1 mV to 1 uV steps, so the agreement says that both see the same latch at this point and no more.
 
 The ``decision`` bench has changed since this check ran (*Decision bench* in ``doc/``), and the check has not been run on the changed bench. Its tau steps now run from 10 mV to 10 uV, and on the schematic at this point it gives 66.0 ps (``studies/repeatability`` on commit 3061c6d), 0.64 of the hand figure. On the plus side the delay there grows by 99.6 ps over the decade from 10 mV to 1 mV and by 205.5 ps over the decade from 100 uV to 10 uV, so the wider steps read a lower slope than the small-signal figure. The changed bench also gives no energy at this point, because the built block's 1 mV decisions of the sequence finish after their 781 ps phase, and ``check.py`` stops when the bench's energy is ``nan``. ``snelatch:second_check`` on ``signoff/pending`` holds both until a design that decides within its phase is checked again.

@@ -37,3 +37,7 @@ Each transistor is written as one finger with a multiplier (`m` and `mult`), bec
 ## Device tables
 
 `make tables` sweeps the seven devices in batch ngspice at the five corners and three temperatures, fits their mismatch from the kit's `_mm` sections, and writes NumPy archives to `build/tables/` and plots to `build/plots/`. `snelatch.devices.tables` looks the values up and refuses any point outside a table. The method, the results and the run cost are in *Device tables* in `doc/`. `JOBS` sets how many ngspice runs go at once (one thread each), and the plots need matplotlib, which the venv installs.
+
+## Layout
+
+`make layout` draws the block with Magic's device generators through `snelatch.layout` and writes the GDS to `build/gds/` and the LEF to `build/lef/`, of which `views/sar_comparator.lef` is the committed copy. `python3 -m snelatch.layout.estimate build/netlist/sar_comparator.spice` gives each net's route length on each metal and its wiring capacitance without Magic, from the shape table `snelatch/layout/shapes.json`, which `python3 -m snelatch.layout.shapes FILE` regenerates from Magic. The layout, its extracted figures and the estimate's comparison with the extraction are in *SAR comparator design notes*, section *Layout*.
