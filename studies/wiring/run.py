@@ -45,22 +45,6 @@ class Wiring:
 
 # Extracted netlist
 
-def statements(text):
-    """(line number, statement) with continuations joined and comments dropped."""
-    found = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise StudyError(f"line {number}: continuation before any statement")
-            found[-1][1] += " " + line[1:]
-        else:
-            found.append([number, line])
-    return found
-
-
 def net_of(node):
     net = node.split(PIECE, 1)[0]
     if not net:
@@ -77,7 +61,11 @@ def elements(path):
         raise StudyError(f"cannot read the extracted netlist {path}: {error.strerror}") from None
     found = []
     subcircuit = False
-    for number, line in statements(text):
+    try:
+        lines = netlist.records(text)
+    except NetlistError as error:
+        raise StudyError(f"{path}: {error}") from None
+    for number, line in lines:
         words = line.split()
         if words[0].lower() == ".subckt":
             subcircuit = True
