@@ -358,10 +358,20 @@ def test_a_centred_cell_taller_than_its_row_stays_inside_its_band(tmp_path):
         assert band.y0 <= cell.y and cell.y + cell.shape.height <= band.top, cell.name
 
 
-def test_every_cell_on_the_latch_nodes_sits_in_the_two_rows_above_the_pair(first_cut_layout):
+def test_every_cell_on_the_pair_nodes_sits_in_the_two_rows_above_the_pair(first_cut_layout):
+    circuit, layout = first_cut_layout
+    plus, minus = placement.input_pair(circuit)
+    rows = [band for band in layout.bands if band.kind in ("n", "p")]
+    for position, band in enumerate(rows):
+        for cell in band.cells + band.images + band.middle:
+            if {plus.drain, minus.drain, plus.source} & set(cell.strips + cell.gates):
+                assert position < 2, cell.name
+
+
+def test_every_cell_on_the_latch_nodes_sits_within_four_rows_of_the_pair(first_cut_layout):
     _, layout = first_cut_layout
     rows = [band for band in layout.bands if band.kind in ("n", "p")]
     for position, band in enumerate(rows):
         for cell in band.cells + band.images + band.middle:
             if {"x", "y"} & set(cell.strips + cell.gates):
-                assert position < 2, cell.name
+                assert position < 4, cell.name

@@ -16,8 +16,10 @@ from .routing import TOP, Pin
 # Latch nodes labelled without a port. An extraction that no longer matches the schematic keeps only the names
 # labelled in the top cell, and the benches probe these two
 PROBES = ("x", "y")
-# Steps from the input pair to the cells that drive or load the latch nodes
-LATCH_STEPS = 2
+# Steps from the input pair to the cells that take the rows next to it. With the cells of the latch nodes and the
+# first inverters among them at two steps, the latch nodes were shorter but the chain ran further, and the extracted
+# delay was longer at every point (design notes, Trials towards a compact floorplan)
+LATCH_STEPS = 1
 
 
 @dataclass
