@@ -8,30 +8,30 @@ A net's extracted wiring capacitance is the sum of every capacitor with a node o
 
 | net | estimate (fF) | extracted (fF) | estimate / extracted | resistors |
 |---|---|---|---|---|
-| clk | 17.57 | 20.91 | 0.84 | 27 |
-| flag.productn | 11.42 | 11.51 | 0.99 | 13 |
-| flag.productn_stack1 | 2.08 | 2.19 | 0.95 | 4 |
-| flag.productn_stack2 | 4.64 | 4.20 | 1.10 | 1 |
-| flag.productn_stack3 | 0.98 | 1.00 | 0.98 | 1 |
-| flag.productp | 11.76 | 11.80 | 1.00 | 13 |
-| flag.productp_stack1 | 2.08 | 2.19 | 0.95 | 4 |
-| flag.productp_stack2 | 4.64 | 4.21 | 1.10 | 1 |
-| flag.productp_stack3 | 0.98 | 1.00 | 0.98 | 1 |
-| flag.valid_stack | 1.61 | 1.61 | 1.00 | 1 |
-| inn | 8.54 | 14.29 | 0.60 | 15 |
-| inp | 8.54 | 14.27 | 0.60 | 15 |
-| latch.common | 13.00 | 16.38 | 0.79 | 47 |
-| latch.p | 15.64 | 20.28 | 0.77 | 19 |
-| latch.q | 15.58 | 20.23 | 0.77 | 20 |
-| outn | 16.22 | 16.97 | 0.96 | 15 |
-| outp | 16.22 | 16.97 | 0.96 | 15 |
-| valid | 7.31 | 7.07 | 1.03 | 8 |
-| x | 9.85 | 12.28 | 0.80 | 14 |
-| xb | 13.10 | 14.57 | 0.90 | 12 |
-| xbb | 11.34 | 12.30 | 0.92 | 10 |
-| y | 9.85 | 12.28 | 0.80 | 14 |
-| yb | 13.10 | 14.57 | 0.90 | 12 |
-| ybb | 11.34 | 12.32 | 0.92 | 10 |
+| clk | 18.81 | 22.19 | 0.85 | 31 |
+| flag.productn | 10.08 | 9.83 | 1.03 | 13 |
+| flag.productn_stack1 | 6.72 | 6.41 | 1.05 | 2 |
+| flag.productn_stack2 | 5.43 | 5.40 | 1.01 | 1 |
+| flag.productn_stack3 | 0.95 | 1.01 | 0.95 | 1 |
+| flag.productp | 10.30 | 10.10 | 1.02 | 13 |
+| flag.productp_stack1 | 6.72 | 6.41 | 1.05 | 2 |
+| flag.productp_stack2 | 5.43 | 5.40 | 1.01 | 1 |
+| flag.productp_stack3 | 0.95 | 1.01 | 0.95 | 1 |
+| flag.valid_stack | 1.37 | 1.58 | 0.87 | 1 |
+| inn | 8.70 | 14.42 | 0.60 | 15 |
+| inp | 8.70 | 14.40 | 0.60 | 15 |
+| latch.common | 14.11 | 17.26 | 0.82 | 51 |
+| latch.p | 13.68 | 17.98 | 0.76 | 19 |
+| latch.q | 13.63 | 17.93 | 0.76 | 20 |
+| outn | 20.16 | 19.81 | 1.02 | 15 |
+| outp | 20.16 | 19.80 | 1.02 | 15 |
+| valid | 5.53 | 6.16 | 0.90 | 13 |
+| x | 16.46 | 18.06 | 0.91 | 15 |
+| xb | 7.17 | 8.02 | 0.89 | 11 |
+| xbb | 11.74 | 12.46 | 0.94 | 8 |
+| y | 16.46 | 18.07 | 0.91 | 15 |
+| yb | 7.17 | 8.02 | 0.89 | 11 |
+| ybb | 11.74 | 12.47 | 0.94 | 8 |
 
 ## Latch nodes
 
@@ -39,14 +39,14 @@ The device capacitance is the node's diagonal entry in the capacitance matrix of
 
 | node | devices (fF) | extracted wiring (fF) | wiring / devices |
 |---|---|---|---|
-| x | 31.25 | 12.28 | 0.39 |
-| y | 31.25 | 12.28 | 0.39 |
-| latch.p | 61.11 | 20.28 | 0.33 |
-| latch.q | 61.11 | 20.23 | 0.33 |
+| x | 31.25 | 18.06 | 0.58 |
+| y | 31.25 | 18.07 | 0.58 |
+| latch.p | 61.11 | 17.98 | 0.29 |
+| latch.q | 61.11 | 17.93 | 0.29 |
 
 ## Extracted netlist
 
 | element | count |
 |---|---|
-| resistors | 2041 |
-| capacitors | 732 |
+| resistors | 1570 |
+| capacitors | 701 |
