@@ -138,7 +138,7 @@ Repeatability
 Results on the built block
 --------------------------
 
-The figures come from ``signoff run signoff/sar_comparator.toml -j 6`` on the work tree of commit 78c220a, on the extracted netlist of the built block (``push_pull_layout``) as the layout with stubs along the strips draws it (design notes, *Layout*). Every run of the 44 points completed. The table gives the best and worst point of each figure over the 33 points of the binding rows.
+The figures come from ``signoff run signoff/sar_comparator.toml -j 6`` on the work tree of commit 3a41cf4, on the extracted netlist of the built block (``push_pull_layout``) as the landed layout draws it (design notes, *Layout*). Every run of the 44 points completed. The table gives the best and worst point of each figure over the 33 points of the binding rows.
 
 .. list-table::
    :header-rows: 1
@@ -150,12 +150,12 @@ The figures come from ``signoff run signoff/sar_comparator.toml -j 6`` on the wo
      - worst point
    * - ``delay_ps``
      - 600 ps
-     - 1154.1 ps, ff -40 C, 1.20 V
-     - 2087.1 ps, ss -40 C, 1.17 V, and no value at 5 points
+     - 1147.5 ps, ff -40 C, 1.20 V
+     - 1820.6 ps, ss -40 C, 1.14 V, and no value at 2 points
    * - ``tau_ps``
      - 80 ps
-     - 86.0 ps, ff -40 C, 1.20 V
-     - 615.5 ps, ss -40 C, 1.14 V
+     - 154.0 ps, ff -40 C, 1.20 V
+     - 730.1 ps, ss -40 C, 1.14 V
    * - ``energy_fj``
      - 150 fJ
      - no value at any point
@@ -166,16 +166,20 @@ The figures come from ``signoff run signoff/sar_comparator.toml -j 6`` on the wo
      - 0 ps at every point
    * - ``kickback_mv`` (stretch)
      - 5 mV
-     - 117.0 mV, fs 125 C, 1.14 V
-     - 178.7 mV, sf -40 C, 1.20 V
+     - 118.6 mV, fs 125 C, 1.14 V
+     - 176.9 mV, sf -40 C, 1.20 V
    * - ``residue_mv``
      - recorded
-     - 0.170 mV, tt -40 C, 1.17 V
-     - 1.744 mV, ss 125 C, 1.14 V
+     - 0.169 mV, ff -40 C, 1.20 V
+     - 2.449 mV, ss -40 C, 1.20 V
    * - ``trip_mv``
      - recorded
-     - -0.001 mV, tt 27 C, 1.20 V
-     - -0.149 mV, sf -40 C, 1.14 V
+     - 0.004 mV, tt -40 C, 1.14 V
+     - 0.076 mV, fs -40 C, 1.20 V
+   * - ``wrong_decisions``
+     - recorded
+     - 0 at every point
+     - 0 at every point
 
 The points without a figure, and why:
 
@@ -187,10 +191,10 @@ The points without a figure, and why:
      - reason
    * - every point, ``energy_fj``
      - neither 1 mV cycle of the 640 MHz sequence holds its decision and ``valid`` at the end of its 781 ps phase, so the cycles decide nothing that the energy could be charged to
-   * - fs 125 C at 1.14 V, ss 125 C at 1.14, 1.17 and 1.20 V, ss -40 C at 1.14 V, ``delay_ps``
+   * - ss 125 C at 1.14 and 1.17 V, ``delay_ps``
      - the positive full-scale decision before the -1 mV phase of ``history_minus`` does not end within its 781 ps phase, so the 1 mV phase does not start from the decision it must undo
 
-At 1.05 V, the stretch row, seven of the eleven points give no delay. At six of them the positive full-scale decision before the -1 mV phase does not end within its phase, and at ss 125 C and ss -40 C the +1 mV phase also ends with the wrong decision. At sf -40 C the search run at -230.5 uV does not resolve and both 1 mV phases end with the wrong decision, and ss -40 C gives no trip point there either. The own row ``valid_flag_stale_hot`` reads 0 ps at ff, sf and fs 125 C, 1.14 V, and the planted fault ``valid_from_claims`` raises it, so signoff counts the fault as caught. ``long_tail`` still cannot be shown, because ``delay_1mv_cold`` fails on the clean design.
+At 1.05 V, the stretch row, six of the eleven points give no delay. At four of them (fs, sf, ss and tt 125 C) the positive full-scale decision before the -1 mV phase does not end within its phase. At sf -40 C the search run at -93.75 uV does not resolve and the -1 mV phase ends with the wrong decision, and at ss -40 C the search run at 0 V does not resolve and neither full-scale decision ends within its phase. The own row ``valid_flag_stale_hot`` reads 0 ps at ff, sf and fs 125 C, 1.14 V, and the planted fault ``valid_from_claims`` raises it, so signoff counts the fault as caught. ``long_tail`` still cannot be shown, because ``delay_1mv_cold`` fails on the clean design.
 
 The figures of the earlier layout, on commit 3061c6d, and of the first cut, which the earlier bench measured on commit d607004, are in the history of this page.
 
@@ -203,17 +207,17 @@ Run cost
    * - point
      - earlier bench, commit efbf1fc
      - this bench
-     - this bench, layout with stubs along the strips
+     - this bench, landed layout
    * - tt 27 C, 1.20 V
      - 44.9 s and 50.3 s user
      - 24.2 s and 28.8 s user
-     - 23.9 s user
+     - 27.7 s and 35.0 s user
    * - ss -40 C, 1.14 V
      - 94.0 s and 104.2 s user
      - 38.3 s and 43.7 s user
-     - 34.1 s user
+     - 43.9 s and 44.9 s user
 
-Each figure is from ``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner CORNER --at vdd=VDD -j 1`` on the built block's extracted netlist, and it includes the extraction and the post script. The earlier bench ran from a copy of commit efbf1fc and this bench from a copy of the work tree that became commit 3061c6d. The four runs of each column pair ran side by side, twice, which gave the two figures in each cell. Both points were then under the 40 s budget of one run, except ss -40 C in the slower pair. The last column ran later on the work tree of commit 78c220a, whose layout carries less wiring and 2041 resistors against 2430, the two points side by side once, and both lie under the 40 s.
+Each figure is from ``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner CORNER --at vdd=VDD -j 1`` on the built block's extracted netlist, and it includes the extraction and the post script. The earlier bench ran from a copy of commit efbf1fc and this bench from a copy of the work tree that became commit 3061c6d. The four runs of each column pair ran side by side, twice, which gave the two figures in each cell. Both points were then under the 40 s budget of one run, except ss -40 C in the slower pair. The last column ran later on the work tree of commit 3a41cf4, whose layout carries less wiring and 1570 resistors against 2430, its two points side by side, twice. The machine ran slower then, and in the second pair the layout before it took 32.3 and 48.7 s beside it (design notes, *Run cost*). The ss -40 C run is over the 40 s budget, and ``snelatch:decision_run_cost`` stays on ``signoff/pending``.
 
 The whole ``signoff run`` of the built block (spec and faults) took 1424 s of user CPU and 4 minutes 53 s of wall time with ``-j 7`` on the same work tree (``/usr/bin/time``).
 

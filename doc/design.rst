@@ -73,11 +73,11 @@ Until the sizer exists, ``sizes/sar_comparator.json`` holds hand-picked sizes, a
 Layout
 ------
 
-The latch and the logic after it are drawn as mirror images about the centre line of the input pair, so that ``p`` and ``q``, ``x`` and ``y``, ``inp`` and ``inn``, ``xb`` and ``yb`` and the two outputs each see the same wiring. Each transistor sits opposite its twin, a net and its image take the same track in every row and mirrored risers, and ``clk`` comes down a single riser on the centre line. The two equalizers join a net to its own image, so each is its own twin and sits on the centre line with a gate bar and a via on either side. Every transistor on ``x`` and ``y`` (the cross pair, the resets of ``x`` and ``y``, the equalizer and the first inverters) sits in the n row and the p row right above the pair, with the crossing band of ``x`` and ``y`` between them. The rows of the chain after the latch follow above. The lower row of the input pair is drawn upside down, which lets a half turn map the array onto itself with the sides exchanged. The ports are labelled on their risers in the top cell, and so are ``x`` and ``y``, without ports, so that a bench can probe them on a netlist extracted from a layout that no longer matches the schematic.
+The latch and the logic after it are drawn as mirror images about the centre line of the input pair, so that ``p`` and ``q``, ``x`` and ``y``, ``inp`` and ``inn``, ``xb`` and ``yb`` and the two outputs each see the same wiring. Each transistor sits opposite its twin, a net and its image take the same track in every row and mirrored risers, and ``clk`` comes down a single riser on the centre line. The two equalizers join a net to its own image, so each is its own twin and sits on the centre line with a gate bar and a via on either side. The transistors on ``p``, ``q`` and the pair's common source (the tail, the cross NMOS, the resets of ``p`` and ``q`` and their equalizer) sit in the n row and the p row right above the pair. The rest of the latch and the first inverters share the next p row and n row, so that ``x`` and ``xb`` stay within those rows, and the rows of the chain after the latch follow above in the order of the signal. A net that reaches both halves, as ``x`` and ``y`` do, runs as one leg in each half, and its legs meet in a crossing band between shield tracks. The lower row of the input pair is drawn upside down, which lets a half turn map the array onto itself with the sides exchanged. The ports are labelled on their risers in the top cell, and so are ``x`` and ``y``, without ports, so that a bench can probe them on a netlist extracted from a layout that no longer matches the schematic.
 
 Each terminal reaches a metal3 track of its net in its own row through a via stack and, where it needs one, a metal2 stub. A source or drain via sits where its metal1 strip meets its track, so a strip that its track crosses needs no stub at all. The tracks of a row are spread evenly over the height that its cells give it, and then swapped as whole tracks while that shortens the stubs. Metal4 risers join a net's tracks in different rows. The package ``snelatch.layout`` does this in steps, one module each: ``placement`` (rows and the place of each cell along them), ``routing`` (stubs, tracks, risers and crossings), ``ring`` (the pair's guard ring and the row taps), ``floorplan`` (the heights and the drawing) and ``estimate`` (route lengths and wiring capacitance without Magic).
 
-The layout is 16.36 um by 59.47 um, 987 um2 by signoff's bounding box, and its abstract is ``views/sar_comparator.lef``. Its extracted netlist holds 2041 resistors and 732 capacitors, against 2430 and 734 before. The table gives the wiring capacitance of the main nets in the netlist that signoff extracts, summed over every capacitor on the net, so a coupling capacitor counts on both of its nets. The figures of this layout come from the wiring study (``studies/wiring``, run on the extraction of ``signoff run --only drc,lvs,pex`` on commit af435cf), those of the earlier layout from the design notes of commit 3061c6d, and the device capacitance of the latch nodes from the study's operating point at the latch's metastable point, tt 27 C, 1.20 V on the schematic.
+The layout is 16.06 um by 68.26 um, 1112 um2 by signoff's bounding box, and its abstract is ``views/sar_comparator.lef``. Its extracted netlist holds 1570 resistors and 701 capacitors, against 2430 and 734 on the earlier layout. The table gives the wiring capacitance of the main nets in the netlist that signoff extracts, summed over every capacitor on the net, so a coupling capacitor counts on both of its nets. The figures of this layout come from the wiring study (``studies/wiring``, on the extraction of ``signoff run --only drc,lvs,pex`` on commit 3a41cf4), those of the earlier layout from the design notes of commit 3061c6d, and the device capacitance of the latch nodes from the study's operating point at the latch's metastable point, tt 27 C, 1.20 V on the schematic.
 
 .. list-table:: Wiring capacitance, extracted
    :header-rows: 1
@@ -88,36 +88,36 @@ The layout is 16.36 um by 59.47 um, 987 um2 by signoff's bounding box, and its a
      - devices on the net (fF)
    * - ``x``, ``y``
      - 17.9
-     - 12.3
+     - 18.1
      - 31.3
    * - ``p``, ``q``
      - 24.7
-     - 20.3
+     - 18.0
      - 61.1
    * - pair's common source
      - 18.4
-     - 16.4
+     - 17.3
      -
    * - ``clk``
      - 28.8
-     - 20.9
+     - 22.2
      -
    * - ``xb``, ``yb``
      - 17.8
-     - 14.6
+     - 8.0
      -
    * - ``xbb``, ``ybb``
      - 13.8
-     - 12.3
+     - 12.5
      -
    * - ``outp``, ``outn``
      - 18.4
-     - 17.0
+     - 19.8
      -
 
-No latch node carries more wiring than devices. Each net and its mirror image carry the same figure within 0.3 percent, and the two valid products within 2.5 percent. Most of the wiring is not length but the coupling between neighbours. Metal3 and metal4 are 0.845 um thick, and the kit gives 106 aF per um between two metal3 tracks at their least spacing of 0.30 um, against 86 aF per um from a lone track to the substrate. So a track between two neighbours carries about 2.5 times the capacitance of a lone one. The estimate splits the wiring of each net by its parts, and on the earlier layout 59 to 74 percent of each signal net's wiring was sidewall coupling on one layer, in the tracks, the risers and the transistors' own metal1 strips. Spreading the tracks and taking the stubs off the strips cut that part. The m4 risers of the chain's nets, which run side by side over most of the block, are now the largest part of ``xb`` and ``outp``.
+No latch node carries more wiring than devices. Each net and its mirror image carry the same figure within 0.3 percent, and the two valid products within 2.7 percent. Most of the wiring is not length but the coupling between neighbours. Metal3 and metal4 are 0.845 um thick, and the kit gives 106 aF per um between two metal3 tracks at their least spacing of 0.30 um, against 86 aF per um from a lone track to the substrate. So a track between two neighbours carries about 2.5 times the capacitance of a lone one. The estimate splits the wiring of each net by its parts, and on the earlier layout 59 to 74 percent of each signal net's wiring was sidewall coupling on one layer, in the tracks, the risers and the transistors' own metal1 strips. Spreading the tracks and taking the stubs off the strips cut that part, and moving the first inverters to the rows of the chain cut ``xb`` and ``yb`` to less than half. The metal4 risers, which run side by side over most of the block, are now the largest part of ``x``, ``xbb`` and the outputs.
 
-The area row's 400 um2 is not met. The rows are as tall as their tracks, the input pair's array sets the width, and the trials below that folded the devices or packed the p cells closer gave larger layouts, because the rows then needed more tracks or more of them.
+The area row's 400 um2 is not met, and the block grew from 987 um2, because the first inverters' rows are now apart from the latch's. The rows are as tall as their tracks, the input pair's array sets the width, and the trials below that folded the devices or packed the p cells closer gave larger layouts, because the rows then needed more tracks or more of them.
 
 Route lengths without Magic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -127,7 +127,7 @@ Route lengths without Magic
 Trials towards a compact floorplan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives what each change did to the extracted layout. Each trial was drawn on a copy of the work tree, checked in DRC and LVS and extracted with ``signoff run --only drc,lvs,pex``, and the ``decision`` deck of the signoff run folder was run by hand on its extraction at tt 27 C, 1.20 V and ss -40 C, 1.14 V with one ngspice thread. None of the copies was kept. The by-hand runs use their own ``.spiceinit``, and at ss -40 C the landed layout gave 2449 ps by hand where the signoff run gives no value for the -1 mV phase (below), so the by-hand figures compare among themselves only.
+The table gives what each change did to the extracted layout. Each trial was drawn on a copy of the work tree, checked in DRC and LVS and extracted with ``signoff run --only drc,lvs,pex``, and the ``decision`` deck of the signoff run folder was run by hand on its extraction at tt 27 C, 1.20 V and ss -40 C, 1.14 V with one ngspice thread. None of the copies was kept. The by-hand runs use their own ``.spiceinit``, and on the layout before the landed one they gave 2449 ps at ss -40 C where the signoff run gave no value for the -1 mV phase, so the by-hand figures compare among themselves only. On the landed layout they agree within 3 ps.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,7 @@ The table gives what each change did to the extracted layout. Each trial was dra
      - 18.6
      - 1524
      - 2289
-   * - and the pair's tracks spread and each row's tracks in the order of shortest stubs (landed)
+   * - and the pair's tracks spread and each row's tracks in the order of shortest stubs
      - 987
      - 12.3
      - 20.3
@@ -213,21 +213,37 @@ The table gives what each change did to the extracted layout. Each trial was dra
      - 17.0
      - 1486
      - 2449
-   * - landed, risers moved apart after they are placed
+   * - the same, risers moved apart after they are placed
      - 993
      - 13.0
      - 21.1
      - 12.2
      - 16.3
+     - 1595
+     - 2895
+   * - the same, with the second inverters and the output drivers in the latch's rows too
+     - 1099
+     - 13.3
+     - 24.2
+     - 14.3
+     - 24.6
      - not run
      - not run
+   * - the same, with only the cells of ``p``, ``q`` and the common source next to the pair, and the other cells of the latch nodes and the first inverters in the rows after them (landed)
+     - 1112
+     - 18.1
+     - 18.0
+     - 8.0
+     - 19.8
+     - 1432
+     - 1818
 
-The second trial shows why the mirror must hold in every part of a net. Its crossings inside the rows left ``clk`` 0.91 fF from ``x`` and 0.81 fF from ``y``, and that 0.1 fF moved the trip point to 1.40 mV, so the +1 mV input decided the wrong way. The landed layout keeps every crossing in its own band, where the legs of a net and its image run mirrored, and its trip point lies within 0.15 mV of zero at all 33 points.
+The second trial shows why the mirror must hold in every part of a net. Its crossings inside the rows left ``clk`` 0.91 fF from ``x`` and 0.81 fF from ``y``, and that 0.1 fF moved the trip point to 1.40 mV, so the +1 mV input decided the wrong way. The landed layout keeps every crossing in its own band, where the legs of a net and its image run mirrored, and its trip point lies within 0.08 mV of zero at all 33 points.
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table compares the ``decision`` bench on the schematic and on the extracted netlist at the two points of the layout's targets. All four runs are ``signoff sim signoff/sar_comparator.toml decision --corner C --at vdd=V -j 1``, with ``--schematic`` for the schematic, on the work tree of commit 78c220a, whose layout is the landed one.
+The table compares the ``decision`` bench on the schematic and on the extracted netlist at the two points of the layout's targets. All four runs are ``signoff sim signoff/sar_comparator.toml decision --corner C --at vdd=V -j 1``, with ``--schematic`` for the schematic, the extracted ones on the work tree of commit 3a41cf4 and the schematic ones on that of commit 78c220a, whose schematic is the same.
 
 .. list-table::
    :header-rows: 1
@@ -239,26 +255,26 @@ The table compares the ``decision`` bench on the schematic and on the extracted 
      - ss -40 C, 1.14 V, extracted
    * - ``delay_ps``
      - 815.8
-     - 1486.4
+     - 1431.5
      - 1055.9
-     - no value (+1 mV 2353.8, the full-scale decision before the -1 mV phase is not made within its phase)
+     - 1820.6
    * - ``tau_ps``
      - 66.0
-     - 138.6
+     - 222.3
      - 251.1
-     - 615.5
+     - 730.1
    * - ``residue_mv``
      - 0.001
-     - 0.187
+     - 1.43
      - 0.018
-     - 1.06
+     - 0.70
    * - ``wrong_decisions`` at 640 MHz
      - 0
      - 0
      - 0
-     - 2
+     - 0
 
-The extracted delay is 1.82 times the schematic's at tt 27 C and at least 2.23 times at ss -40 C, against the target of 1.25 times. To see which nets cause it, we ran the deck by hand on the landed extraction with the capacitors of one group of nets removed at a time.
+The extracted delay is 1.75 times the schematic's at tt 27 C and 1.72 times at ss -40 C, against the target of 1.25 times, and on the earlier layout it was 2.05 times at tt 27 C with no value at ss -40 C. Tau grew, because ``x`` and ``y`` now reach the first inverters in the rows above the latch, but against the trial before the landed one the delay fell at every point where both give a value, three points that gave none now give one, and no decision of the 640 MHz sequence is wrong at any of the 33 points (*Decision bench*, *Results on the built block*). To see which nets cause the miss, we ran the deck by hand on the landed extraction with the capacitors of one group of nets removed at a time.
 
 .. list-table::
    :header-rows: 1
@@ -267,26 +283,26 @@ The extracted delay is 1.82 times the schematic's at tt 27 C and at least 2.23 t
      - tt 27 C, 1.20 V (ps)
      - ss -40 C, 1.14 V (ps)
    * - none
-     - 1486
-     - 2449
-   * - chain: ``xb``, ``yb``, ``xbb``, ``ybb``, ``outp``, ``outn``, ``valid`` and the valid flag's own nets
-     - 1071
-     - 1744
-   * - latch: ``x``, ``y``, ``p``, ``q`` and the common source
-     - 1280
+     - 1432
      - 1818
+   * - chain: ``xb``, ``yb``, ``xbb``, ``ybb``, ``outp``, ``outn``, ``valid`` and the valid flag's own nets
+     - 1105
+     - 1862
+   * - latch: ``x``, ``y``, ``p``, ``q`` and the common source
+     - 1271
+     - 1793
    * - ``clk``
-     - 1455
-     - not run
+     - 1389
+     - 1805
    * - every wiring capacitor
      - 907
-     - 1236
+     - 1243
 
-The chain's nets cause most of the miss at tt 27 C and as much as the latch's at ss -40 C. Their gates are 1 to 6 um wide and drive 12 to 17 fF of wiring each, which about doubles their load, and they run through most rows, because the valid flag's products tie ``xb``, ``ybb``, ``outp`` and ``clk`` together. The clock's wiring hardly moves the delay, because the 500 ohm source charges it before the latch moves, but it costs energy. Without any wiring the block is 1.11 times its schematic at tt 27 C and 1.17 times at ss -40 C, so if the delay grows in proportion to the wiring, a layout that meets the target may carry about a fifth of today's wiring on the chain and latch nets at tt 27 C and a tenth at ss -40 C. The compact floorplan that the target needs places the chain next to the latch in signal order with short local wiring rather than long tracks and risers, which this router does not do. ``snelatch:compact_layout`` on ``signoff/pending`` keeps the miss.
+At tt 27 C the chain's nets cause most of the miss, the latch's a third of it. At ss -40 C no group alone moves the delay by more than 25 ps, and removing the chain's capacitors even lengthens it by 44 ps, so there the wiring acts through the way the stages overlap rather than through any one net, and only all of it together is worth 575 ps. The chain's gates are 1 to 6 um wide and drive 8 to 20 fF of wiring each, about their own load again, and the chain's nets run through most rows, because the valid flag's products tie ``xb``, ``ybb``, ``outp`` and ``clk`` together. Without any wiring the block is 1.11 times its schematic at tt 27 C and 1.18 times at ss -40 C, so if the delay grows in proportion to the wiring, a layout that meets the target may carry about a fifth of today's wiring at tt 27 C and about a tenth at ss -40 C. The compact floorplan that the target needs places the chain next to the latch in signal order with short local wiring rather than long tracks and risers, which this router does not do. ``snelatch:compact_layout`` on ``signoff/pending`` keeps the miss.
 
 The first cut's layout taught us why the mirror matters. A first drawing ran ``q`` beside the internal clock and a claim, 1.6 fF to each that ``p`` did not see, and the ``decision`` bench put its trip point at -19.6 mV at tt 27 C and 1.20 V.
 
 Run cost
 ~~~~~~~~
 
-One ``decision`` run on the extracted netlist took 23.9 s of user CPU at tt 27 C, 1.20 V and 34.1 s at ss -40 C, 1.14 V, within the 40 s budget (``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner C --at vdd=V -j 1``, the two runs side by side on the work tree of commit 78c220a). The whole ``signoff run signoff/sar_comparator.toml -j 6`` of that tree took 1281 s of user CPU and 4 minutes 55 s of wall time.
+One ``decision`` run on the extracted netlist took 27.7 s of user CPU at tt 27 C, 1.20 V and 43.9 s at ss -40 C, 1.14 V (``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner C --at vdd=V -j 1``, the two runs side by side on the work tree of commit 3a41cf4). A second pair, run side by side with the same two points of the layout before it, gave 35.0 and 44.9 s against 32.3 and 48.7 s, so the machine ran about a quarter slower than in the first pair, and the ss -40 C run stays over the 40 s budget in both. ``snelatch:decision_run_cost`` on ``signoff/pending`` keeps it. The whole ``signoff run signoff/sar_comparator.toml -j 6`` of that tree took 1343 s of user CPU and 5 minutes 30 s of wall time.

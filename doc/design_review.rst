@@ -44,7 +44,7 @@ The first review found nine faults. The number of each row is the section of "De
      - The faults ran their rows at every corner after a rebuild and re-extraction, and the noise bench at 400 cycles cost about 110 s a run. The total came to 70 to 78 minutes on 2 cores.
      - CI runs past 60 minutes on 2 cores.
      - Per-run budgets for ``decision``, ``noise`` and ``offset``, one ngspice run for all table sweeps of a corner, the tail fault on the cold slow corners alone through ``delay_1mv_cold``, and a rebuild of this cell only for a sizes-file fault.
-     - Partly. ``delay_1mv_cold`` is in the locked specification and ``.ci/run`` prints its wall time. The CPU time of one ``decision`` run on the extracted netlist is recorded in *Decision bench*, section *Run cost*. It was 24 to 44 s at tt 27 C and ss -40 C, and on the layout with stubs along the strips it is 23.9 and 34.1 s, within the 40 s budget that the plan sets, so the row ``snelatch:decision_run_cost`` is gone from ``signoff/pending``. The whole of ``.ci/run`` took 2229 s of user CPU on a clean clone of commit b2b92c7, within the 6000 s budget. ``make tables`` runs all sweeps of a corner, at its three temperatures, in one ngspice run, and its measured CPU time is over its budget (*Device tables*, row ``snelatch:tables_budget``).
+     - Partly. ``delay_1mv_cold`` is in the locked specification and ``.ci/run`` prints its wall time. The CPU time of one ``decision`` run on the extracted netlist is recorded in *Decision bench*, section *Run cost*. It was 24 to 44 s at tt 27 C and ss -40 C, and on the landed layout it is 27.7 to 35.0 s at tt 27 C and 43.9 to 44.9 s at ss -40 C, against the 40 s budget that the plan sets, so the row ``snelatch:decision_run_cost`` stays on ``signoff/pending``. The whole of ``.ci/run`` took 2229 s of user CPU on a clean clone of commit b2b92c7, within the 6000 s budget. ``make tables`` runs all sweeps of a corner, at its three temperatures, in one ngspice run, and its measured CPU time is over its budget (*Device tables*, row ``snelatch:tables_budget``).
    * - 6, the clock buffer is missing from the delay model
      - At ss and sf -40 C and 1.14 V a ``pfet_01v8`` last stage of 2 to 6 um takes 110 to 330 ps to drive the tail and reset gates, so a point predicted at 480 ps lands at 590 to 810 ps.
      - ``delay_1mv`` fails at the cold slow corners, and so does acceptance.

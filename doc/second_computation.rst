@@ -268,7 +268,7 @@ Wiring capacitance
 
 The layout estimate (``python3 -m snelatch.layout.estimate``) gives each net's wiring capacitance from the drawn boxes, without Magic's extraction, and the sizer will take its wiring from it. Its formula is checked three ways. By hand, a lone metal3 track of 0.34 um carries the kit's 12.37 aF per um2 over its width and 40.99 aF per um on each long edge, 86.2 aF per um, and between two neighbours at 0.30 um it adds 74.0 aF over 0.30 + 0.40 um on each side and keeps 4.7 percent of its fringe, 212 aF per um. Against Magic, a track, a second track 0.46 um above it, a metal2 stub under both and two metal4 risers 0.76 um apart over them, extracted by Magic, agree with the estimate within 12 percent on every net (``tests/test_layout_estimate.py``). And against the extraction of the built block, net by net, in the table below. The estimate's layout is drawn from the shape table, which a test holds equal to Magic's drawing of the same block box by box, so the two columns differ by the capacitance model alone.
 
-The figures come from the wiring study (``python3 studies/wiring/run.py``) on the extraction of ``signoff run signoff/sar_comparator.toml --only drc,lvs,pex`` on commit af435cf. A coupling capacitor counts on both of its nets in both columns.
+The figures come from the wiring study (``python3 studies/wiring/run.py``) on the extraction of ``signoff run signoff/sar_comparator.toml --only drc,lvs,pex`` on commit 3a41cf4. A coupling capacitor counts on both of its nets in both columns.
 
 .. list-table::
    :header-rows: 1
@@ -278,51 +278,51 @@ The figures come from the wiring study (``python3 studies/wiring/run.py``) on th
      - extracted (fF)
      - estimate / extracted
    * - ``x``, ``y``
-     - 9.85
-     - 12.28
-     - 0.80
+     - 16.46
+     - 18.06, 18.07
+     - 0.91
    * - ``p``, ``q``
-     - 15.64, 15.58
-     - 20.28, 20.23
-     - 0.77
+     - 13.68, 13.63
+     - 17.98, 17.93
+     - 0.76
    * - pair's common source
-     - 13.00
-     - 16.38
-     - 0.79
+     - 14.11
+     - 17.26
+     - 0.82
    * - ``inp``, ``inn``
-     - 8.54
-     - 14.27, 14.29
+     - 8.70
+     - 14.40, 14.42
      - 0.60
    * - ``clk``
-     - 17.57
-     - 20.91
-     - 0.84
+     - 18.81
+     - 22.19
+     - 0.85
    * - ``xb``, ``yb``
-     - 13.10
-     - 14.57
-     - 0.90
+     - 7.17
+     - 8.02
+     - 0.89
    * - ``xbb``, ``ybb``
-     - 11.34
-     - 12.30, 12.32
-     - 0.92
+     - 11.74
+     - 12.46, 12.47
+     - 0.94
    * - ``outp``, ``outn``
-     - 16.22
-     - 16.97
-     - 0.96
+     - 20.16
+     - 19.80, 19.81
+     - 1.02
    * - ``valid``
-     - 7.31
-     - 7.07
-     - 1.03
+     - 5.53
+     - 6.16
+     - 0.90
    * - valid products
-     - 11.42, 11.76
-     - 11.51, 11.80
-     - 0.99, 1.00
+     - 10.08, 10.30
+     - 9.83, 10.10
+     - 1.03, 1.02
    * - product stacks' inner nets
-     - 0.98 to 4.64
-     - 1.00 to 4.21
-     - 0.95 to 1.10
+     - 0.95 to 6.72
+     - 1.01 to 6.41
+     - 0.87 to 1.05
 
-The chain's nets agree within 10 percent. The estimate reads 16 to 23 percent low on the latch's nets and 40 percent low on the inputs, because it counts metal1 to metal4 only, and those nets have most of their terminals in the transistors, where the extraction also counts the poly, the local interconnect and their coupling to the diffusion. The inputs are the pair's gates, eight fingers a side of 0.9 um poly over thick oxide. A factor of 2 in either direction would show at once, so the estimate is fit for the sizer's wiring, with the latch nets' shortfall of about a fifth in mind.
+The chain's nets, the latch nodes and the clock agree within 15 percent. The estimate reads 18 to 24 percent low on ``p``, ``q`` and the common source and 40 percent low on the inputs, because it counts metal1 to metal4 only, and those nets have most of their terminals in the input pair's array, where the extraction also counts the poly, the local interconnect and their coupling to the diffusion. The inputs are the pair's gates, eight fingers a side of 0.9 um poly over thick oxide. A factor of 2 in either direction would show at once, so the estimate is fit for the sizer's wiring, with the shortfall of about a fifth on the pair's nets in mind. On the layout before this one the same comparison gave 0.77 to 1.10 on every net but the inputs, which gave 0.60 (the wiring study on commit af435cf).
 
 Commands
 --------
