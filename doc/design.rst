@@ -14,7 +14,7 @@ The block
      - description
    * - ``clk``
      - input
-     - SAR clock. High evaluates, low resets. About 90 fF at tt 27 C, 1.20 V, of which 20.9 fF is wiring (see *Blocks* and *Layout*).
+     - SAR clock. High evaluates, low resets. About 91 fF at tt 27 C, 1.20 V, of which 22.2 fF is wiring (see *Blocks* and *Layout*).
    * - ``inp``, ``inn``
      - input
      - differential input, common mode 0.6 V
@@ -54,7 +54,7 @@ The netlist has one subcircuit a block, and the generator names them after it. T
 
 When ``inp`` is above ``inn`` the input device on the ``p`` side draws more current, so ``x`` falls, ``xb`` rises and ``xbb`` falls. ``xb`` pulls ``outn`` low through its NMOS and ``xbb`` pulls ``outp`` high through its PMOS, so both outputs are driven and the keeper only holds them through the reset phase. The keeper is weak enough for the drivers to overpower it at every corner, and strong enough to hold the outputs against leakage at 125 C. In reset ``x`` and ``y`` return to the supply, both first inverters go low and both second inverters high, and every driver is off.
 
-There is no clock buffer. The tail, the resets and the equalizers take ``clk`` straight from the pin, which puts about 69 fF on it at tt 27 C, 1.20 V on the schematic (the ``decision`` bench's ``clock_energy_fj`` of 99.8 fJ over VDD squared, ``studies/speed/results/push_pull_layout.md``), and the layout adds 20.9 fF of wiring. The SAR's 500 ohm clock driver then gives a time constant of about 45 ps. The equalizers are what lets the latch reset within a 781 ps phase after a full-scale decision. Without them the native pair, which still sees the full-scale input in the first half of the reset, leaves ``p`` and ``q`` apart and the next 1 mV decision repeats the previous one.
+There is no clock buffer. The tail, the resets and the equalizers take ``clk`` straight from the pin, which puts about 69 fF on it at tt 27 C, 1.20 V on the schematic (the ``decision`` bench's ``clock_energy_fj`` of 99.8 fJ over VDD squared, ``studies/speed/results/push_pull_layout.md``), and the layout adds 22.2 fF of wiring. The SAR's 500 ohm clock driver then gives a time constant of about 46 ps. The equalizers are what lets the latch reset within a 781 ps phase after a full-scale decision. Without them the native pair, which still sees the full-scale input in the first half of the reset, leaves ``p`` and ``q`` apart and the next 1 mV decision repeats the previous one.
 
 Valid flag
 ----------
