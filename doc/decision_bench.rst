@@ -221,4 +221,4 @@ Each figure is from ``/usr/bin/time signoff sim signoff/sar_comparator.toml deci
 
 The whole ``signoff run`` of the built block (spec and faults) took 1424 s of user CPU and 4 minutes 53 s of wall time with ``-j 7`` on the same work tree (``/usr/bin/time``).
 
-The whole of ``.ci/run`` on a clean clone of commit b2b92c7 took 2229 s of user CPU and 77 s of system CPU, and 488 s of wall time on this 8-core machine (``/usr/bin/time bash .ci/run`` with an empty HOME and ``shared/`` beside the clone). That is within the 6000 s of CPU that 60 minutes on two cores allow, against 11,277 to 20,842 s in the CI runs of the four landings before this bench. ``make tables`` is still over its own budget (``snelatch:tables_budget``).
+The whole of ``.ci/run`` on a clean clone of commit b2b92c7 took 2229 s of user CPU and 77 s of system CPU, and 488 s of wall time on this 8-core machine (``/usr/bin/time bash .ci/run`` with an empty HOME and ``shared/`` beside the clone). On a clean clone of commit 0903af1, with the landed layout, it took 1997 s of user CPU and 67 s of system CPU, and 450 s of wall time. That is within the 6000 s of CPU that 60 minutes on two cores allow, against 11,277 to 20,842 s in the CI runs of the four landings before this bench. ``make tables`` is still over its own budget (``snelatch:tables_budget``).
