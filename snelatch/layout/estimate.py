@@ -140,7 +140,8 @@ def capacitance(layout, kit=None):
 
     Each edge of a wire couples to the nearest facing wire of the same layer over each part of its length, up
     to the kit's halo, and keeps the part of its fringe to the substrate that that wire does not shield. Wires
-    of one net that touch are counted as one, and layers do not couple to each other here."""
+    that touch do not couple, and the overlap of two wires of one net counts its area twice. A wire that crosses
+    a wire of another net on a lower metal adds their overlap and its edges over the lower one."""
     kit = kit or coefficients()
     halo = kit.halo / STEP
     total = defaultdict(float)
