@@ -12,6 +12,7 @@ RESOLUTION = 1e-6
 TAU_STEPS = 4
 SMALL_INPUT = 10e-6
 MICROVOLT_CYCLES = 2
+SAME_SIGN_RUNS = (1, -1, 1, -1)
 ONE_MILLIVOLT = 1e-3
 KICKBACK_SETTLING = 300e-12
 
@@ -38,6 +39,7 @@ DECISION_COLUMNS = ("source", "difference", "outp", "outn", "valid", "x", "y")
 NEEDED = {
     "tau": DECISION_COLUMNS,
     "history": DECISION_COLUMNS,
+    "same": DECISION_COLUMNS,
     "sequence": DECISION_COLUMNS + ("clock_current", "supply_current"),
     "kickback": ("source", "difference", "sourcep", "sourcen", "inp", "inn"),
 }
@@ -288,6 +290,30 @@ def history_delay(waves, vdd, sign):
     return delay, residue, reason
 
 
+def same_sign_decision(waves, vdd, sign):
+    """Whether the 1 mV phase after a decision of its own sign ends with latch and outputs on its side.
+
+    Returns (reason or None, note or None). The note says when the decision before it did not reach
+    the outputs within its phase, which leaves a different residue but still judges the 1 mV phase.
+    """
+    found = cycles(waves, vdd)
+    if len(found) < 2:
+        raise BenchError("a same-sign run ends before its 1 mV phase")
+    (first, first_end, _), (start, end, _) = found[0], found[1]
+    if input_at(waves, first) * sign <= 0 or input_at(waves, start) * sign <= 0:
+        raise BenchError("a same-sign run's inputs are not both of its sign")
+    note = None
+    if decided(waves, first_end, vdd) != sign:
+        note = "the decision before it did not reach the outputs within its phase"
+
+    split = value_at(waves["time"], waves["y"], end) - value_at(waves["time"], waves["x"], end)
+    if split * sign < vdd / 2:
+        return f"the latch nodes end {split * 1e3:+.0f} mV apart (y - x)", note
+    if decided(waves, end, vdd) != sign:
+        return "the outputs do not hold the decision at the end of the phase", note
+    return None, note
+
+
 def cycle_energy(waves, vdd, start, stop):
     """Supply and clock source energy over one cycle, each as delivered to the circuit."""
     time = waves["time"]
@@ -393,6 +419,19 @@ def measure(folder, vdd):
         notes += [f"delay {side}: {note}"] * bool(note)
     figures["delay_ps"] = worst(figures[f"delay_{side}_ps"] for side in ("plus", "minus"))
     figures["residue_mv"] = worst(residues)
+
+    wrong = 0
+    for index, sign in enumerate(SAME_SIGN_RUNS, 1):
+        waves = read_waves(folder / f"same_{index}", "same")
+        valid_runs.append(waves)
+        first = input_at(waves, cycles(waves, vdd)[0][0])
+        reason, note = same_sign_decision(waves, vdd, sign)
+        label = f"same sign: {sign:+d} mV after {first * 1e3:+.4g} mV"
+        notes += [f"{label}: {note}"] * bool(note)
+        if reason:
+            wrong += 1
+            notes.append(f"{label}: {reason}")
+    figures["same_sign_wrong"] = wrong
 
     sequence = read_waves(folder / "sequence", "sequence")
     valid_runs.append(sequence)

@@ -222,6 +222,25 @@ tran 1p 12n 0 10p
 wrdata history_minus v(source) v(difference) v(outp) v(outn) v(valid) v(xdut.x) v(xdut.y)
 destroy all
 
+* 1 mV decisions after a decision of the same sign
+* Full scale, then 10 mV, each of either sign, before a 1 mV input of that sign. The history runs
+* above put every 1 mV input after a decision of the opposite sign, where a residue of that decision
+* helps, so only these runs show what the reset leaves behind.
+delete all
+let index = 0
+foreach first $full -$full 10m -10m
+  let index = index + 1
+  let second = 1m * $first / abs($first)
+  alterparam v1=$first
+  alterparam v2=$&second
+  reset
+  delete all
+  stop when v(armed) > 0.9
+  tran 1p 12n 0 10p
+  wrdata same_$&index v(source) v(difference) v(outp) v(outn) v(valid) v(xdut.x) v(xdut.y)
+  destroy all
+end
+
 * the SAR's 640 MHz sequence
 * 1 mV decisions after full-scale ones, then 1 uV after either sign, and the edge that ends the last
 delete all

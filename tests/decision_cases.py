@@ -2,7 +2,8 @@
 
 The comparator decides after t0 + tau ln(1 mV / |vin - trip|), its SR stage flips the losing output
 first, valid follows the decided output and falls in reset, and its supply and clock currents are
-flat pulses whose energy is easy to work out by hand.
+flat pulses whose energy is easy to work out by hand. A decision can leave a residue, which moves the
+trip point of the next decision by residue_after_plus or residue_after_minus in the sign of the last.
 """
 import math
 from dataclasses import dataclass, field
@@ -17,9 +18,11 @@ SETTLE = 5e-12
 RAMP = 10e-12
 FLOOR = 100e-12
 TAU_STEPS = (10e-3, 1e-3, 100e-6, 10e-6)
+SAME_SIGN_FIRST = (1.0, -1.0, 10e-3, -10e-3)
 COLUMNS = {
     "tau": ("source", "difference", "outp", "outn", "valid", "xdut.x", "xdut.y"),
     "history": ("source", "difference", "outp", "outn", "valid", "xdut.x", "xdut.y"),
+    "same": ("source", "difference", "outp", "outn", "valid", "xdut.x", "xdut.y"),
     "sequence": ("source", "vclock", "vsupply", "difference", "outp", "outn", "valid", "xdut.x", "xdut.y"),
     "kickback": ("source", "difference", "sourcep", "sourcen", "inp", "inn", "outp", "outn"),
 }
@@ -42,10 +45,17 @@ class Comparator:
     supply_current: dict = field(default_factory=lambda: {2: 100e-6, 4: 150e-6})
     pin_capacitance: float = 10e-15
     kick: float = 2e-3
+    residue_after_plus: float = 0.0
+    residue_after_minus: float = 0.0
 
-    def delay(self, level):
-        step = abs(level - self.trip)
-        extra = self.slower_plus if level > self.trip else self.slower_minus
+    def shift(self, last):
+        """Trip point after a decision of sign last, 0 for none."""
+        return self.trip + {1: self.residue_after_plus, -1: -self.residue_after_minus, 0: 0.0}[last]
+
+    def delay(self, level, last=0):
+        trip = self.shift(last)
+        step = abs(level - trip)
+        extra = self.slower_plus if level > trip else self.slower_minus
         return max(FLOOR, self.t0 + extra + self.tau * math.log(1e-3 / step))
 
 
@@ -90,13 +100,16 @@ def waves(model, inputs, evaluations, stop, kind, start_sign=-1):
     y = np.full_like(time, vdd)
     supply = np.zeros_like(time)
     held = start_sign
+    previous = 0
     for index, ((moment, length), level) in enumerate(zip(edges, inputs), 1):
-        sign = 1 if level > model.trip else -1
+        sign = 1 if level > model.shift(previous) else -1
         if kind == "history" and index == 2 and model.wrong_history:
             sign = -sign
         reset = moment + length
-        decided = moment + model.delay(level)
+        decided = moment + model.delay(level, previous)
+        previous = 0
         if decided < reset - 50e-12:
+            previous = sign
             loser = x if sign > 0 else y
             loser[:] = np.minimum(loser, np.maximum(ramp(time, decided - 100e-12, vdd, 0, 40e-12),
                                                     ramp(time, reset + 50e-12, 0, vdd, 40e-12)))
@@ -166,11 +179,19 @@ def write_folder(folder, model):
             time, signals = waves(model, [level], [10e-9], stop, "tau")
             write_waves(folder / f"tau_{side}_{index}", time, signals, "tau")
         inputs = [-sign * model.vdd, sign * 1e-3]
-        stop = FIRST + 781.25e-12 + PHASE + model.delay(sign * 1e-3) + 40e-12
+        stop = FIRST + 781.25e-12 + PHASE + model.delay(sign * 1e-3, -sign) + 40e-12
         if model.history_runs_on:
             stop = FIRST + 781.25e-12 + PHASE + 10e-9 + 200e-12
         time, signals = waves(model, inputs, [781.25e-12, 10e-9], stop, "history", start_sign=-1)
         write_waves(folder / f"history_{side}", time, signals, "history")
+    for index, first in enumerate(SAME_SIGN_FIRST, 1):
+        sign = 1 if first > 0 else -1
+        first = first * model.vdd if abs(first) == 1 else first
+        inputs = [first, sign * 1e-3]
+        stop = FIRST + 781.25e-12 + PHASE + model.delay(sign * 1e-3, sign) + 40e-12
+        time, signals = waves(model, inputs, [781.25e-12, 10e-9], min(stop, FIRST + 781.25e-12 + PHASE + 10e-9),
+                              "same", start_sign=-sign)
+        write_waves(folder / f"same_{index}", time, signals, "same")
     inputs = [-model.vdd, 1e-3, model.vdd, -1e-3, -model.vdd, 1e-6, model.vdd, 1e-6]
     _, last = timeline([781.25e-12] * 8)
     time, signals = waves(model, inputs, [781.25e-12] * 8, last + 100e-12, "sequence")

@@ -16,8 +16,9 @@ import decision_cases as cases  # noqa: E402
 
 DECK = ROOT / "benches" / "decision.sp"
 
-# SR flips in a clean folder: four positive tau runs, one in history_plus, two in history_minus, three in the sequence
-FLIPS = 10
+# SR flips in a clean folder: four positive tau runs, one in history_plus, two in history_minus, one in each
+# same-sign run and three in the sequence
+FLIPS = 14
 MICROVOLT_CYCLES = 2
 
 
@@ -44,7 +45,8 @@ def test_known_comparator(clean):
     assert figures["energy_fj"] == pytest.approx(cases.energy(model, 4) * 1e15, rel=0.005)
     assert figures["clock_energy_fj"] == pytest.approx(model.pin_capacitance * model.vdd ** 2 / 2 * 1e15, rel=0.005)
     assert figures["kickback_mv"] == pytest.approx(model.kick * 1e3, rel=0.01)
-    for name in ("valid_overlap_ps", "valid_stale_ps", "valid_metastable_ps", "residue_mv", "wrong_decisions"):
+    for name in ("valid_overlap_ps", "valid_stale_ps", "valid_metastable_ps", "residue_mv", "wrong_decisions",
+                 "same_sign_wrong"):
         assert figures[name] == 0
 
 
@@ -168,6 +170,58 @@ def test_wrong_decision_voids_the_delay(tmp_path):
     assert any("right decision" in note for note in notes)
 
 
+# 1 mV after a decision of the same sign, with a residue that moves the trip point, 1.5 uV off zero,
+# just short of or past 1 mV
+
+@pytest.mark.parametrize("side", ["plus", "minus"])
+@pytest.mark.parametrize("residue, wrong", [(0.995e-3, 0), (1.005e-3, 2)])
+def test_same_sign_residue_at_one_millivolt(tmp_path, side, residue, wrong):
+    _, figures, notes = measured(tmp_path, **{f"residue_after_{side}": residue})
+    assert figures["same_sign_wrong"] == wrong
+    sign = "+" if side == "plus" else "-"
+    assert sum(note.startswith(f"same sign: {sign}1 mV after") for note in notes) == wrong
+
+
+def test_residue_against_the_last_decision_helps_the_opposite_sign(tmp_path):
+    _, figures, _ = measured(tmp_path, residue_after_plus=1.005e-3, residue_after_minus=1.005e-3)
+    assert figures["same_sign_wrong"] == 4
+    assert figures["delay_ps"] < cases.Comparator().delay(1e-3) * 1e12
+
+
+def test_same_sign_decision_before_it_late_is_noted_and_still_judged(tmp_path):
+    # a 10 mV decision takes 816 ps, past its phase, while full scale and 1 mV decide in time
+    _, figures, notes = measured(tmp_path, t0=1000e-12)
+    late = [note for note in notes if "did not reach the outputs" in note]
+    assert [note.split(":")[1].strip() for note in late] == ["+1 mV after +10 mV", "-1 mV after -10 mV"]
+    assert figures["same_sign_wrong"] == 0
+
+
+def test_same_sign_run_that_ends_before_its_second_phase_fails(clean, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(clean[1], folder)
+    path = folder / "same_2"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1200]) + "\n")
+    with pytest.raises(decision.BenchError, match="ends before its 1 mV phase"):
+        decision.measure(folder, 1.2)
+
+
+def test_same_sign_run_with_inputs_of_both_signs_fails(clean, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(clean[1], folder)
+    path = folder / "same_3"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(difference)")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        fields[column] = f"{-float(fields[column]):.9e}" if float(fields[0]) > 1.2e-9 else fields[column]
+        rows.append(" ".join(fields))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    with pytest.raises(decision.BenchError, match="not both of its sign"):
+        decision.measure(folder, 1.2)
+
+
 def bracket(trip, width):
     steps = [(-2e-3, -0.7, 7e-10), (2e-3, 0.7, 7e-10), (trip - width / 2, -0.7, 9e-10), (trip + width / 2, 0.7, 9e-10)]
     return steps, trip
@@ -225,11 +279,12 @@ def test_search_that_disagrees_with_the_deck():
 
 # missing and garbled input
 
-def test_missing_file_fails(clean, tmp_path):
+@pytest.mark.parametrize("name", ["history_minus", "same_4"])
+def test_missing_file_fails(clean, tmp_path, name):
     folder = tmp_path / "run"
     shutil.copytree(clean[1], folder)
-    (folder / "history_minus").unlink()
-    with pytest.raises(decision.BenchError, match="history_minus"):
+    (folder / name).unlink()
+    with pytest.raises(decision.BenchError, match=name):
         decision.measure(folder, 1.2)
 
 
@@ -284,7 +339,7 @@ def test_deck_writes_every_column_and_file_the_post_reads():
     for name, columns in re.findall(r"(?m)^\s*wrdata (\S+) (.*)$", text):
         written[re.sub(r"_\$&index$", "", name)] = {decision.COLUMNS.get(column.lower(), column) for column in columns.split()}
     kinds = {"tau_plus": "tau", "tau_minus": "tau", "history_plus": "history", "history_minus": "history",
-             "sequence": "sequence", "kickback": "kickback"}
+             "same": "same", "sequence": "sequence", "kickback": "kickback"}
     assert set(written) == set(kinds)
     for name, kind in kinds.items():
         assert set(decision.NEEDED[kind]) <= written[name], name
@@ -336,6 +391,19 @@ def test_history_runs_set_their_stop_after_each_reset():
     for run in runs:
         after_reset = run.rsplit("\nreset\n", 1)
         assert len(after_reset) == 2 and "stop when v(armed) > 0.9" in after_reset[1]
+
+
+def test_same_sign_runs_follow_a_decision_of_their_own_sign():
+    text = DECK.read_text().split("* 1 mV decisions after a decision of the same sign")[1].split("* the SAR's")[0]
+    assert re.search(r"(?m)^foreach first \$full -\$full 10m -10m$", text)
+    assert re.search(r"(?m)^  let second = 1m \* \$first / abs\(\$first\)$", text)
+    assert [sign for sign in decision.SAME_SIGN_RUNS] == [1, -1, 1, -1]
+    after_reset = text.split("  reset\n")[1]
+    assert "stop when v(armed) > 0.9" in after_reset.split("  tran ")[0]
+    # the phases come from the history runs above: 781 ps, then 10 ns
+    history = DECK.read_text().split("* 1 mV decisions after a full-scale")[1].split("* 1 mV decisions after a decision")[0]
+    assert "alterparam e1=781.25p" in history and "alterparam e2=10n" in history
+    assert "alterparam e" not in text
 
 
 def test_sequence_order():
