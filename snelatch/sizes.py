@@ -21,7 +21,7 @@ MINIMUM_FINGER_WIDTH = {
 OPTIONS = {
     "clock": ("buffered", "direct"),
     "reset": ("plain", "equalized"),
-    "chain": ("claims", "nor", "push_pull", "push_pull_isolated"),
+    "chain": ("claims", "nor", "push_pull", "push_pull_isolated", "push_pull_clocked"),
 }
 
 

@@ -14,11 +14,11 @@ def flat(text):
     return netlist.flatten(netlist.parse(text))
 
 
-def test_netlist_holds_the_pair_and_49_entries():
+def test_netlist_holds_the_pair_and_55_entries():
     text = writer.write(sizes.load(ROOT / "sizes" / "sar_comparator.json"), plain=True)
     circuit = flat(text)
     assert circuit.ports == ["clk", "inp", "inn", "outp", "outn", "valid", "vdd", "vss"]
-    assert len(circuit.transistors) == 49
+    assert len(circuit.transistors) == 55
     plus, minus = placement.input_pair(circuit)
     assert (plus.gate, minus.gate, plus.source) == ("inp", "inn", minus.source)
 

@@ -25,9 +25,10 @@ def devices(text):
 # Roles that only the other structures use
 EXTRA_ROLES = {
     **{role: {"model": "pfet_01v8_lvt", "w": 2, "l": 0.35, "nf": 1}
-       for role in ("equal_out", "equal_drain", "buffer_p", "second_p", "drive_p", "product_clock_p")},
+       for role in ("equal_out", "equal_drain", "buffer_p", "second_p", "drive_p", "product_clock_p", "second_reset_p",
+                    "product_stack_p")},
     **{role: {"model": "nfet_01v8_lvt", "w": 1, "l": 0.15, "nf": 1}
-       for role in ("set_n", "keep_n", "buffer_n", "second_n", "drive_n", "product_clock_n")},
+       for role in ("set_n", "keep_n", "buffer_n", "second_n", "drive_n", "product_clock_n", "second_clock_n")},
     "keep_p": {"model": "pfet_01v8_lvt", "w": 0.42, "l": 0.5, "nf": 1},
 }
 STRUCTURES = [dict(clock=clock, reset=reset, chain=chain) for clock in sizes.OPTIONS["clock"]
@@ -56,7 +57,7 @@ def test_hdl21_and_plain_agree_device_by_device(tmp_path, options):
     from_hdl21 = devices(netlist.write(chosen))
     from_plain = devices(netlist.write(chosen, plain=True))
     count = ({"buffered": 4, "direct": 0}[options["clock"]] + {"plain": 11, "equalized": 13}[options["reset"]]
-             + {"claims": 30, "nor": 24, "push_pull": 36, "push_pull_isolated": 36}[options["chain"]])
+             + {"claims": 30, "nor": 24, "push_pull": 36, "push_pull_isolated": 36, "push_pull_clocked": 42}[options["chain"]])
     assert len(from_hdl21) == count
     assert sorted(from_hdl21, key=lambda d: d.name) == sorted(from_plain, key=lambda d: d.name)
 
@@ -70,11 +71,15 @@ def test_first_cut_keeps_its_clock_buffer_and_has_no_equalizer(first_cut):
     assert not [name for name in found if "equal" in name]
 
 
-def test_built_block_is_the_speed_study_choice():
+def test_built_block_is_the_speed_study_choice_with_a_clocked_reset():
     built = sizes.load(CHOSEN)
-    assert built.structure == sizes.Structure("direct", "equalized", "push_pull_isolated")
+    assert built.structure == sizes.Structure("direct", "equalized", "push_pull_clocked")
     study = sizes.load(ROOT / "studies" / "speed" / "attempts" / "push_pull_layout.json")
-    assert dict(built) == dict(study)
+    added = {"second_clock_n", "second_reset_p", "product_stack_p"}
+    assert set(built) == set(study) | added
+    assert {role: size for role, size in built.items() if role not in added | {"reset_out"}} == \
+        {role: size for role, size in study.items() if role != "reset_out"}
+    assert built["reset_out"].w > study["reset_out"].w
     assert sizes.evaluate_phase(CHOSEN) == "high"
 
 
@@ -132,6 +137,21 @@ def test_isolated_products_put_the_clock_device_next_to_the_product(tmp_path):
         assert own.source == "vss"
 
 
+def test_clocked_chain_resets_its_second_inverters_and_stacks_from_clk(tmp_path):
+    chosen = sizes.load(structure_sizes(tmp_path, clock="direct", chain="push_pull_clocked"))
+    found = {d.name: d for d in devices(netlist.write(chosen, plain=True))}
+    for node in "xy":
+        second, clocked, reset = (found[f"buffers.second_{node}_{part}"] for part in ("n", "clock_n", "reset_p"))
+        assert (second.drain, second.gate, second.source) == (f"{node}bb", f"{node}b", f"buffers.{node}bb_stack")
+        assert (clocked.drain, clocked.gate, clocked.source) == (second.source, "clk", "vss")
+        assert (reset.drain, reset.gate, reset.source, reset.channel) == (f"{node}bb", "clk", "vdd", "p")
+    for side in "pn":
+        product = f"flag.product{side}"
+        clock, precharge = found[f"{product}_clock_n"], found[f"{product}_stack_p"]
+        assert (clock.drain, clock.gate, clock.source) == (product, "clk", f"{product}_stack1")
+        assert (precharge.drain, precharge.gate, precharge.source) == (f"{product}_stack1", "clk", "vdd")
+
+
 @pytest.mark.parametrize("key", sizes.OPTIONS)
 def test_unknown_option_value_fails_naming_the_key(tmp_path, key):
     with pytest.raises(sizes.SizesError, match=f"{key} must be one of"):
@@ -143,6 +163,8 @@ def test_unknown_option_value_fails_naming_the_key(tmp_path, key):
     (dict(reset="equalized"), "equal_drain"),
     (dict(chain="nor"), "set_n"),
     (dict(chain="push_pull"), "product_clock_n"),
+    (dict(chain="push_pull_clocked"), "second_clock_n"),
+    (dict(chain="push_pull_clocked"), "product_stack_p"),
 ])
 def test_structure_without_one_of_its_roles_fails(tmp_path, options, role, plain):
     chosen = sizes.load(structure_sizes(tmp_path, without=[role], **options))

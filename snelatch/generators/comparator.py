@@ -161,16 +161,25 @@ def nand_valid(sizes):
     return m
 
 
-def buffers(sizes):
-    m = block("sar_comparator_buffers", ["x", "y", "xb>", "yb>", "xbb>", "ybb>", "vdd", "vss"])
+def buffers(sizes, clocked=False):
+    ports = ["x", "y", "xb>", "yb>", "xbb>", "ybb>", "vdd", "vss"]
+    m = block("sar_comparator_buffers", ["clk"] * clocked + ports, ["xbb_stack", "ybb_stack"] if clocked else [])
     buffer_n, buffer_p = role(sizes, "buffer_n"), role(sizes, "buffer_p")
     second_n, second_p = role(sizes, "second_n"), role(sizes, "second_p")
     for node in ("x", "y"):
         transistor(m, f"buffer_{node}_n", buffer_n, f"{node}b", node, "vss", "vss")
         transistor(m, f"buffer_{node}_p", buffer_p, f"{node}b", node, "vdd", "vdd")
     for node in ("x", "y"):
-        transistor(m, f"second_{node}_n", second_n, f"{node}bb", f"{node}b", "vss", "vss")
+        foot = f"{node}bb_stack" if clocked else "vss"
+        transistor(m, f"second_{node}_n", second_n, f"{node}bb", f"{node}b", foot, "vss")
         transistor(m, f"second_{node}_p", second_p, f"{node}bb", f"{node}b", "vdd", "vdd")
+
+    # Clocked second inverters rise in reset without waiting for the latch node and the first inverter
+    if clocked:
+        clock_n, reset_p = role(sizes, "second_clock_n"), role(sizes, "second_reset_p")
+        for node in ("x", "y"):
+            transistor(m, f"second_{node}_clock_n", clock_n, f"{node}bb_stack", "clk", "vss", "vss")
+            transistor(m, f"second_{node}_reset_p", reset_p, f"{node}bb", "clk", "vdd", "vdd")
     return m
 
 
@@ -187,7 +196,7 @@ def push_pull_outputs(sizes):
     return m
 
 
-def loser_valid(sizes, isolated=False):
+def loser_valid(sizes, isolated=False, precharged=False):
     m = block("sar_comparator_valid", ["clk", "xb", "yb", "xbb", "ybb", "outp", "outn", "valid>", "vdd", "vss"],
               ["productp", "productn", "valid_stack"]
               + [f"product{side}_stack{level}" for side in "pn" for level in (1, 2, 3)])
@@ -209,6 +218,12 @@ def loser_valid(sizes, isolated=False):
             transistor(m, f"{product}_{name}_p", product_p, product, gate, "vdd", "vdd")
         transistor(m, f"{product}_clock_p", clock_p, product, "clk", "vdd", "vdd")
 
+    # A precharged stack node holds no trace of the last decision at the next evaluate edge
+    if precharged:
+        for side in "pn":
+            transistor(m, f"product{side}_stack_p", role(sizes, "product_stack_p"), f"product{side}_stack1",
+                       "clk", "vdd", "vdd")
+
     valid_nand(m, sizes)
     return m
 
@@ -216,6 +231,9 @@ def loser_valid(sizes, isolated=False):
 def chain(sizes, kind):
     if kind == "nor":
         return [("claims", claims(sizes)), ("outputs", nor_outputs(sizes)), ("flag", nand_valid(sizes))]
+    if kind == "push_pull_clocked":
+        return [("buffers", buffers(sizes, clocked=True)), ("outputs", push_pull_outputs(sizes)),
+                ("flag", loser_valid(sizes, isolated=True, precharged=True))]
     if kind in ("push_pull", "push_pull_isolated"):
         return [("buffers", buffers(sizes)), ("outputs", push_pull_outputs(sizes)),
                 ("flag", loser_valid(sizes, kind == "push_pull_isolated"))]

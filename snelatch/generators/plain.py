@@ -143,7 +143,7 @@ def nand_valid(sizes):
                       lines + valid_nand(sizes))
 
 
-def buffers(sizes):
+def buffers(sizes, clocked=False):
     lines = []
     for node in ("x", "y"):
         lines += [
@@ -151,11 +151,19 @@ def buffers(sizes):
             device(sizes, "buffer_p", f"buffer_{node}_p", f"{node}b", node, "vdd", "vdd"),
         ]
     for node in ("x", "y"):
+        foot = f"{node}bb_stack" if clocked else "vss"
         lines += [
-            device(sizes, "second_n", f"second_{node}_n", f"{node}bb", f"{node}b", "vss", "vss"),
+            device(sizes, "second_n", f"second_{node}_n", f"{node}bb", f"{node}b", foot, "vss"),
             device(sizes, "second_p", f"second_{node}_p", f"{node}bb", f"{node}b", "vdd", "vdd"),
         ]
-    return subcircuit("sar_comparator_buffers", ["x", "y", "xb", "yb", "xbb", "ybb", "vdd", "vss"], lines)
+    if clocked:
+        for node in ("x", "y"):
+            lines += [
+                device(sizes, "second_clock_n", f"second_{node}_clock_n", f"{node}bb_stack", "clk", "vss", "vss"),
+                device(sizes, "second_reset_p", f"second_{node}_reset_p", f"{node}bb", "clk", "vdd", "vdd"),
+            ]
+    ports = ["clk"] * clocked + ["x", "y", "xb", "yb", "xbb", "ybb", "vdd", "vss"]
+    return subcircuit("sar_comparator_buffers", ports, lines)
 
 
 def push_pull_outputs(sizes):
@@ -170,7 +178,7 @@ def push_pull_outputs(sizes):
     return subcircuit("sar_comparator_outputs", ["xb", "yb", "xbb", "ybb", "outp", "outn", "vdd", "vss"], lines)
 
 
-def loser_valid(sizes, isolated=False):
+def loser_valid(sizes, isolated=False, precharged=False):
     lines = []
     for side, claim, loser, own in (("p", "xb", "ybb", "outp"), ("n", "yb", "xbb", "outn")):
         product = f"product{side}"
@@ -184,12 +192,18 @@ def loser_valid(sizes, isolated=False):
             lines.append(device(sizes, "product_p", f"{product}_{name}_p", product, gate, "vdd", "vdd"))
         lines.append(device(sizes, "product_clock_p", f"{product}_clock_p", product, "clk", "vdd", "vdd"))
     ports = ["clk", "xb", "yb", "xbb", "ybb", "outp", "outn", "valid", "vdd", "vss"]
+    if precharged:
+        lines += [device(sizes, "product_stack_p", f"product{side}_stack_p", f"product{side}_stack1", "clk",
+                         "vdd", "vdd") for side in "pn"]
     return subcircuit("sar_comparator_valid", ports, lines + valid_nand(sizes))
 
 
 def chain(sizes, kind):
     if kind == "nor":
         return [("claims", claims(sizes)), ("outputs", nor_outputs(sizes)), ("flag", nand_valid(sizes))]
+    if kind == "push_pull_clocked":
+        return [("buffers", buffers(sizes, clocked=True)), ("outputs", push_pull_outputs(sizes)),
+                ("flag", loser_valid(sizes, isolated=True, precharged=True))]
     if kind in ("push_pull", "push_pull_isolated"):
         return [("buffers", buffers(sizes)), ("outputs", push_pull_outputs(sizes)),
                 ("flag", loser_valid(sizes, kind == "push_pull_isolated"))]
