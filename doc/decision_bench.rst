@@ -31,9 +31,12 @@ One ngspice process makes all the runs of a point, so the models are loaded once
    * - history
      - a full-scale phase at 640 MHz, its 781 ps reset, then a 1 mV phase of the opposite sign stretched to 10 ns. One run for each sign. Each run stops once ``valid`` and the output difference have passed 90 percent of the supply in the 1 mV phase.
      - ``delay_ps``, worse sign, and ``residue_mv``, the distance between ``x`` and ``y`` at the source's evaluate edge of the 1 mV phase
+   * - same sign
+     - a phase at 640 MHz, its 781 ps reset, then a 1 mV phase of the same sign stretched to 10 ns: +FS then +1 mV, -FS then -1 mV, +10 mV then +1 mV, -10 mV then -1 mV. Each run stops as the history runs do.
+     - ``same_sign_wrong``
    * - sequence
      - eight cycles at 640 MHz: -FS, +1 mV, +FS, -1 mV, -FS, +1 uV, +FS, +1 uV, and the edge that ends the last
-     - ``energy_fj``, and the valid figures with the history and tau runs
+     - ``energy_fj``, and the valid figures with the tau, history and same-sign runs
    * - kickback
      - four cycles at 640 MHz of +1, -1, +1 and -1 mV, with 500 ohm in series with each input
      - ``kickback_mv``
@@ -58,7 +61,7 @@ Figures
      - over one period from the source's evaluate edge of a 640 MHz 1 mV cycle: VDD times the supply's charge plus the integral of the clock source's voltage times its current, worse of the two cycles. A cycle whose outputs and ``valid`` do not hold its decision at the end of its 781 ps evaluate phase gives no energy, and the figure is ``nan`` with a note, because a comparator that decides nothing is cheap.
      - ``energy``
    * - ``valid_overlap_ps``
-     - time with ``valid`` above half supply while ``outp`` and ``outn`` are on the same side of it, summed over the tau, history and sequence runs
+     - time with ``valid`` above half supply while ``outp`` and ``outn`` are on the same side of it, summed over the tau, history, same-sign and sequence runs
      - ``valid_flag``
    * - ``valid_stale_ps``
      - time with ``valid`` above half supply while the outputs differ from the decision they hold at the end of that evaluate phase, summed over the same runs
@@ -66,6 +69,9 @@ Figures
    * - ``valid_metastable_ps``
      - time with ``valid`` above half supply in the two 1 uV cycles of the sequence while ``x`` and ``y`` are less than half a supply apart
      - ``valid_flag_metastable`` (own)
+   * - ``same_sign_wrong``
+     - the same-sign runs whose 1 mV phase does not end with ``x`` and ``y`` half a supply apart on the input's side and the outputs holding that decision. A first decision that does not reach the outputs within its phase gets a note, and its 1 mV phase is still judged.
+     - ``same_sign_1mv`` (own)
    * - ``kickback_mv``
      - largest difference between either input pin and its source, leaving out the 300 ps after each input step, when the pin settles through the resistor
      - ``kickback`` (stretch)
@@ -75,7 +81,9 @@ Figures
 
 The valid times are measured on the waveforms as straight lines between the simulator's points, refined at every crossing of half supply, so a violation of a fraction of a picosecond still counts.
 
-Note that ngspice's ``reset`` clears a ``stop when`` condition. The deck therefore sets the history runs' stop after each ``reset``. Until the speed study found this, the history runs went on to the end of their 12 ns, and a structure whose ``valid`` falls in every reset, as the valid flag must, lost its delay because the post script read ``valid`` after that reset. The first cut was not affected, because its ``valid`` stays high into the reset. The study's probes of the ``push_pull`` structure showed both, and ``test_history_run_that_goes_on_into_the_reset`` and ``test_history_runs_set_their_stop_after_each_reset`` in ``tests/test_decision.py`` cover them. The post script also stops when the sequence does not hold exactly two complete 1 uV cycles, so ``valid_metastable_ps`` cannot read 0 for want of them.
+The history runs and the sequence put every 1 mV input after a decision of the opposite sign, where whatever the reset leaves of that decision helps the 1 mV input. Only the same-sign runs show such a residue, because there it works against the input. ``tests/test_decision.py`` gives the made-up comparator a residue that moves its trip point after each decision, just short of and just past 1 mV.
+
+Note that ngspice's ``reset`` clears a ``stop when`` condition. The deck therefore sets the stop of the history and same-sign runs after each ``reset``. Until the speed study found this, the history runs went on to the end of their 12 ns, and a structure whose ``valid`` falls in every reset, as the valid flag must, lost its delay because the post script read ``valid`` after that reset. The first cut was not affected, because its ``valid`` stays high into the reset. The study's probes of the ``push_pull`` structure showed both, and ``test_history_run_that_goes_on_into_the_reset`` and ``test_history_runs_set_their_stop_after_each_reset`` in ``tests/test_decision.py`` cover them. The post script also stops when the sequence does not hold exactly two complete 1 uV cycles, so ``valid_metastable_ps`` cannot read 0 for want of them.
 
 The steps end at 10 uV and the bisection at 1 uV, because ngspice does not decide an input within about 2 uV of the trip point repeatably. With the earlier steps of 1 mV to 1 uV, inputs near the trip point decided differently when the runs came in another order, and the 1 uV step's delay jittered by up to 70 ps (*SAR comparator and its sizer*, Benches). A search run that does not resolve within its 10 ns already leaves the point without a trip point, so it ends the search. The tau steps then still run about the middle of the last bracket, because their valid figures count, and ``tau_ps`` is ``nan`` with a note. Note that the ``tau`` row's own description in the specification still speaks of 1 mV to 1 uV. The steps of 10 mV to 10 uV take in the start of regeneration, where the delay grows more slowly with the logarithm of the input, so they read a lower tau than the earlier steps did (*Changes against the earlier bench*).
 
@@ -138,7 +146,7 @@ Repeatability
 Results on the built block
 --------------------------
 
-The figures come from ``signoff run signoff/sar_comparator.toml -j 6`` on the work tree of commit 3a41cf4, on the extracted netlist of the built block (``push_pull_layout``) as the landed layout draws it (design notes, *Layout*). Every run of the 44 points completed. The table gives the best and worst point of each figure over the 33 points of the binding rows.
+The figures come from ``signoff run signoff/sar_comparator.toml -j 8`` on commit 02b6075, on the extracted netlist of the built block as the landed layout draws it (design notes, *Layout* and *Reset*). Every run of the 44 points completed. The table gives the best and worst point of each figure over the 33 points of the binding rows.
 
 .. list-table::
    :header-rows: 1
@@ -150,36 +158,40 @@ The figures come from ``signoff run signoff/sar_comparator.toml -j 6`` on the wo
      - worst point
    * - ``delay_ps``
      - 600 ps
-     - 1147.5 ps, ff -40 C, 1.20 V
-     - 1820.6 ps, ss -40 C, 1.14 V, and no value at 2 points
+     - 1277.7 ps, ff -40 C, 1.20 V
+     - 2670.4 ps, ss -40 C, 1.14 V, and no value at 8 points
    * - ``tau_ps``
      - 80 ps
-     - 154.0 ps, ff -40 C, 1.20 V
-     - 730.1 ps, ss -40 C, 1.14 V
+     - 152.0 ps, ff -40 C, 1.20 V
+     - 569.9 ps, ss -40 C, 1.17 V, and no value at 1 point
    * - ``energy_fj``
      - 150 fJ
      - no value at any point
      - no value at any point
+   * - ``same_sign_wrong``
+     - 0
+     - 0 at every point
+     - 0 at every point
    * - ``valid_overlap_ps``, ``valid_stale_ps``, ``valid_metastable_ps``
      - 0 ps
      - 0 ps at every point
      - 0 ps at every point
    * - ``kickback_mv`` (stretch)
      - 5 mV
-     - 118.6 mV, fs 125 C, 1.14 V
-     - 176.9 mV, sf -40 C, 1.20 V
+     - 112.1 mV, fs 125 C, 1.14 V
+     - 165.3 mV, sf -40 C, 1.20 V
    * - ``residue_mv``
      - recorded
-     - 0.169 mV, ff -40 C, 1.20 V
-     - 2.449 mV, ss -40 C, 1.20 V
+     - 0.020 mV, ss -40 C, 1.14 V
+     - 1.120 mV, ss 125 C, 1.14 V
    * - ``trip_mv``
      - recorded
-     - 0.004 mV, tt -40 C, 1.14 V
-     - 0.076 mV, fs -40 C, 1.20 V
+     - 0.002 mV, ff 125 C, 1.17 V
+     - 0.065 mV, fs -40 C, 1.20 V, and no value at 1 point
    * - ``wrong_decisions``
      - recorded
-     - 0 at every point
-     - 0 at every point
+     - 0 at ff 125 C, 1.17 and 1.20 V and ff -40 C, 1.20 V
+     - 2 at the other 30 points
 
 The points without a figure, and why:
 
@@ -191,12 +203,16 @@ The points without a figure, and why:
      - reason
    * - every point, ``energy_fj``
      - neither 1 mV cycle of the 640 MHz sequence holds its decision and ``valid`` at the end of its 781 ps phase, so the cycles decide nothing that the energy could be charged to
-   * - ss 125 C at 1.14 and 1.17 V, ``delay_ps``
+   * - fs 125 C and ss 125 C at 1.14, 1.17 and 1.20 V, sf 125 C and tt 125 C at 1.14 V, ``delay_ps``
      - the positive full-scale decision before the -1 mV phase of ``history_minus`` does not end within its 781 ps phase, so the 1 mV phase does not start from the decision it must undo
+   * - ss -40 C, 1.14 V, ``trip_mv`` and ``tau_ps``
+     - the search run at 22.5 uV does not resolve within its 10 ns
 
-At 1.05 V, the stretch row, six of the eleven points give no delay. At four of them (fs, sf, ss and tt 125 C) the positive full-scale decision before the -1 mV phase does not end within its phase. At sf -40 C the search run at -93.75 uV does not resolve and the -1 mV phase ends with the wrong decision, and at ss -40 C the search run at 0 V does not resolve and neither full-scale decision ends within its phase. The own row ``valid_flag_stale_hot`` reads 0 ps at ff, sf and fs 125 C, 1.14 V, and the planted fault ``valid_from_claims`` raises it, so signoff counts the fault as caught. ``long_tail`` still cannot be shown, because ``delay_1mv_cold`` fails on the clean design.
+The largest residues, at ss 125 C, 1.14 V and fs 125 C, 1.14 V (0.43 mV), are at points where the full-scale decision before the 1 mV phase ends after its own phase. The 1 mV decisions of the same-sign runs are right at every point. At 24 of the 33 points a first decision of 10 mV, and at the 8 points without a delay also one of full scale, does not reach the outputs within its phase. The post script notes each, and the 1 mV phase after it is still judged.
 
-The figures of the earlier layout, on commit 3061c6d, and of the first cut, which the earlier bench measured on commit d607004, are in the history of this page.
+At 1.05 V, the stretch row, nine of the eleven points give no delay. At seven of them the positive full-scale decision before the -1 mV phase does not end within its phase. At sf -40 C and ss -40 C the search run does not resolve and neither full-scale decision ends within its phase, and at ss 125 C the +1 mV phase after the negative full-scale decision ends with the wrong decision. The own row ``valid_flag_stale_hot`` reads 0 ps at ff, sf and fs 125 C, 1.14 V, and the planted fault ``valid_from_claims`` raises it, so signoff counts the fault as caught. ``long_tail`` still cannot be shown, because ``delay_1mv_cold`` fails on the clean design.
+
+The figures of the layouts before this one, on commits 3a41cf4 and 3061c6d, and of the first cut, which the earlier bench measured on commit d607004, are in the history of this page.
 
 Run cost
 --------
@@ -207,18 +223,21 @@ Run cost
    * - point
      - earlier bench, commit efbf1fc
      - this bench
-     - this bench, landed layout
+     - this bench, layout of commit 3a41cf4
+     - with the same-sign runs, landed layout
    * - tt 27 C, 1.20 V
      - 44.9 s and 50.3 s user
      - 24.2 s and 28.8 s user
      - 27.7 s and 35.0 s user
+     - 29.4 s and 32.9 s user
    * - ss -40 C, 1.14 V
      - 94.0 s and 104.2 s user
      - 38.3 s and 43.7 s user
      - 43.9 s and 44.9 s user
+     - 46.7 s and 53.9 s user
 
-Each figure is from ``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner CORNER --at vdd=VDD -j 1`` on the built block's extracted netlist, and it includes the extraction and the post script. The earlier bench ran from a copy of commit efbf1fc and this bench from a copy of the work tree that became commit 3061c6d. The four runs of each column pair ran side by side, twice, which gave the two figures in each cell. Both points were then under the 40 s budget of one run, except ss -40 C in the slower pair. The last column ran later on the work tree of commit 3a41cf4, whose layout carries less wiring and 1570 resistors against 2430, its two points side by side, twice. The machine ran slower then, and in the second pair the layout before it took 32.3 and 48.7 s beside it (design notes, *Run cost*). The ss -40 C run is over the 40 s budget, and ``snelatch:decision_run_cost`` stays on ``signoff/pending``.
+Each figure is from ``/usr/bin/time signoff sim signoff/sar_comparator.toml decision --corner CORNER --at vdd=VDD -j 1`` on the built block's extracted netlist, and it includes the extraction and the post script. The earlier bench ran from a copy of commit efbf1fc and this bench from a copy of the work tree that became commit 3061c6d. The four runs of each column pair ran side by side, twice, which gave the two figures in each cell. Both points were then under the 40 s budget of one run, except ss -40 C in the slower pair. The last column ran later on the work tree of commit 3a41cf4, whose layout carries less wiring and 1570 resistors against 2430, its two points side by side, twice. The machine ran slower then, and in the second pair the layout before it took 32.3 and 48.7 s beside it (design notes, *Run cost*). The last column ran on commit 02b6075, which adds the four same-sign runs and the reset devices, its two points side by side, and a second time beside the two schematic runs of the design notes' *Extracted against schematic*. The ss -40 C run is over the 40 s budget, and ``snelatch:decision_run_cost`` stays on ``signoff/pending``.
 
-The whole ``signoff run`` of the built block (spec and faults) took 1424 s of user CPU and 4 minutes 53 s of wall time with ``-j 7`` on the same work tree (``/usr/bin/time``).
+The whole ``signoff run`` of the built block (spec and faults) took 1424 s of user CPU and 4 minutes 53 s of wall time with ``-j 7`` on the work tree of commit 3061c6d, and 1683 s and 4 minutes 52 s with ``-j 8`` on commit 02b6075 (``/usr/bin/time``).
 
 The whole of ``.ci/run`` on a clean clone of commit b2b92c7 took 2229 s of user CPU and 77 s of system CPU, and 488 s of wall time on this 8-core machine (``/usr/bin/time bash .ci/run`` with an empty HOME and ``shared/`` beside the clone). On a clean clone of commit 0903af1, with the landed layout, it took 1997 s of user CPU and 67 s of system CPU, and 450 s of wall time. That is within the 6000 s of CPU that 60 minutes on two cores allow, against 11,277 to 20,842 s in the CI runs of the four landings before this bench. ``make tables`` is still over its own budget (``snelatch:tables_budget``).

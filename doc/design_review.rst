@@ -4,7 +4,7 @@ Design review of the comparator plan
 The design
 ----------
 
-``sar_comparator`` is a StrongARM latch with a native input pair and PMOS equalizers, clocked by ``clk`` directly without a buffer, followed by two inverters on each latch node, push-pull output drivers with a weak keeper and a clocked valid flag. It is sized today by hand, with the speed study's ``push_pull_layout`` sizes. The first cut that came before it, with its own clock buffer, two claims and an SR output stage, is kept in ``studies/first_cut``. The plan around it has the device tables, an equation sizer, the ``decision``, ``noise`` and ``offset`` benches, the layout and sign-off. This page keeps our own account of what the reviews of that plan found, what the design does about each finding, and which test or run covers it. So far the schematic netlist with its tests, the study of the valid flag, the ``decision`` bench, the speed study, the layout with its extraction and the device tables are the parts of that coverage that exist. For everything else the table names the later step that will cover it, and the matching rows stay on ``signoff/pending`` until then.
+``sar_comparator`` is a StrongARM latch with a native input pair and PMOS equalizers, clocked by ``clk`` directly without a buffer, followed by two inverters on each latch node, push-pull output drivers with a weak keeper and a clocked valid flag. The second inverters and the valid flag's stacks are reset from ``clk``. It is sized today by hand, with the speed study's ``push_pull_layout`` sizes. The first cut that came before it, with its own clock buffer, two claims and an SR output stage, is kept in ``studies/first_cut``. The plan around it has the device tables, an equation sizer, the ``decision``, ``noise`` and ``offset`` benches, the layout and sign-off. This page keeps our own account of what the reviews of that plan found, what the design does about each finding, and which test or run covers it. So far the schematic netlist with its tests, the study of the valid flag, the ``decision`` bench, the speed study, the layout with its extraction and the device tables are the parts of that coverage that exist. For everything else the table names the later step that will cover it, and the matching rows stay on ``signoff/pending`` until then.
 
 Faults of the design review
 ---------------------------
@@ -24,7 +24,7 @@ The first review found nine faults. The number of each row is the section of "De
      - A 1 mV decision after a full-scale decision of the other sign. The SR stage moves its two outputs one gate delay apart, so both sit on one side of half supply for tens of picoseconds at tt and about 100 ps at ss -40 C and 1.14 V, while a valid taken from the latch alone is already high.
      - ``valid_flag`` fails at every corner and supply.
      - Valid is (claim P and ``outp`` and not ``outn``) or (claim N and ``outn`` and not ``outp``), with the claims from this phase's latch nodes and the outputs sensed at the loaded pins. It is built in ``sar_comparator_valid`` of the schematic netlist.
-     - The ``decision`` bench measures ``valid_overlap_ps`` at all 33 points on the extracted netlist, over the tau, history and 640 MHz sequence runs, which include the flip after an opposite decision (*Decision bench* in ``doc/``). The planted fault ``valid_from_claims`` was first aimed at the own row ``valid_flag_stale`` and now aims at ``valid_flag_stale_hot`` (finding 21). Both valid rows fail on the first cut at 640 MHz, because its reset does not finish within the phase, so the fault cannot be shown yet and stays on ``signoff/pending``.
+     - The ``decision`` bench measures ``valid_overlap_ps`` at all 33 points on the extracted netlist, over the tau, history, same-sign and 640 MHz sequence runs, which include the flip after an opposite decision (*Decision bench* in ``doc/``). The planted fault ``valid_from_claims`` was first aimed at the own row ``valid_flag_stale`` and now aims at ``valid_flag_stale_hot`` (finding 21). Both valid rows fail on the first cut at 640 MHz, because its reset does not finish within the phase, so the fault cannot be shown yet and stays on ``signoff/pending``.
    * - 2, tau and the trip point cannot resolve in 781 ps
      - At the sizer's target of 480 ps at 1 mV and a tau of 64 ps, the 10 uV step only just finishes inside the phase and the 1 uV step after the clock has fallen. The bisection cannot place the trip point closer than about 6 uV, and one failed measure voids the run with its delay, energy and valid figures at ss_m40 and sf_m40.
      - The decision rows are void at the cold slow corners.
@@ -205,3 +205,21 @@ The plan's next changes added an offset trim, an energy budget, a speed floor, a
      - Open. The offset bench will fail any sample that runs out of range, and the acceptance table will compare the untrimmed figures. Neither the offset bench nor a trim exists yet, so ``sar_comparator:spec:offset_sigma*`` and ``sar_comparator:spec:offset_3sigma*`` stay on ``signoff/pending``.
 
 The figures of finding 19 are the review's hand figures, and a later probe of the native StrongARM as built (*SAR comparator and its sizer*, *Where the energy goes*) puts its energy at 0.5 mV higher, near 560 to 800 fJ at ff 125 C, 1.20 V. That is because every precharged node swings the full supply and the pair's noise gamma is 1.52. Shrinking its pair, tail, resets and equalizers together took that corner from 659 to 358 fJ while the noise rose from 0.55 to 0.68 mV, so we take a dynamic-bias tail, which raises the gm/ID at which the pair integrates, as the sizer's candidate for the energy row. For finding 22, the probes in *Benches* of the same notes cost 62 to 65 s on the schematic and 245 to 380 s on the extracted netlist per 100 cycles, which is still above the 60 s a run of the CI table.
+
+Findings on the extracted block
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 28 14 24 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - reset residue
+     - 1 mV after a same-sign decision, extracted
+     - wrong at 15 of 22 points
+     - clocked second inverters, precharged valid stacks, wider ``x`` and ``y`` resets (design notes, *Reset*)
+     - own row ``same_sign_1mv``, all 33 points

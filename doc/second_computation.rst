@@ -268,7 +268,7 @@ Wiring capacitance
 
 The layout estimate (``python3 -m snelatch.layout.estimate``) gives each net's wiring capacitance from the drawn boxes, without Magic's extraction, and the sizer will take its wiring from it. Its formula is checked three ways. By hand, a lone metal3 track of 0.34 um carries the kit's 12.37 aF per um2 over its width and 40.99 aF per um on each long edge, 86.2 aF per um, and between two neighbours at 0.30 um it adds 74.0 aF over 0.30 + 0.40 um on each side and keeps 4.7 percent of its fringe, 212 aF per um. Against Magic, a track, a second track 0.46 um above it, a metal2 stub under both and two metal4 risers 0.76 um apart over them, extracted by Magic, agree with the estimate within 12 percent on every net (``tests/test_layout_estimate.py``). And against the extraction of the built block, net by net, in the table below. The estimate's layout is drawn from the shape table, which a test holds equal to Magic's drawing of the same block box by box, so the two columns differ by the capacitance model alone.
 
-The figures come from the wiring study (``python3 studies/wiring/run.py``) on the extraction of ``signoff run signoff/sar_comparator.toml --only drc,lvs,pex`` on commit 3a41cf4. A coupling capacitor counts on both of its nets in both columns.
+The figures come from the wiring study (``python3 studies/wiring/run.py``) on the extraction of ``signoff run signoff/sar_comparator.toml -j 8`` on commit 02b6075. A coupling capacitor counts on both of its nets in both columns.
 
 .. list-table::
    :header-rows: 1
@@ -278,12 +278,12 @@ The figures come from the wiring study (``python3 studies/wiring/run.py``) on th
      - extracted (fF)
      - estimate / extracted
    * - ``x``, ``y``
-     - 16.46
-     - 18.06, 18.07
-     - 0.91
+     - 15.19
+     - 17.57, 17.57
+     - 0.86
    * - ``p``, ``q``
-     - 13.68, 13.63
-     - 17.98, 17.93
+     - 13.38, 13.33
+     - 17.69, 17.64
      - 0.76
    * - pair's common source
      - 14.11
@@ -294,35 +294,39 @@ The figures come from the wiring study (``python3 studies/wiring/run.py``) on th
      - 14.40, 14.42
      - 0.60
    * - ``clk``
-     - 18.81
-     - 22.19
-     - 0.85
+     - 24.62
+     - 29.25
+     - 0.84
    * - ``xb``, ``yb``
-     - 7.17
-     - 8.02
+     - 7.98
+     - 8.96
      - 0.89
    * - ``xbb``, ``ybb``
-     - 11.74
-     - 12.46, 12.47
-     - 0.94
+     - 16.35
+     - 17.57, 17.58
+     - 0.93
+   * - second inverters' clocked nets
+     - 1.40
+     - 1.92
+     - 0.73
    * - ``outp``, ``outn``
-     - 20.16
-     - 19.80, 19.81
-     - 1.02
+     - 17.25
+     - 17.98
+     - 0.96
    * - ``valid``
-     - 5.53
-     - 6.16
-     - 0.90
+     - 4.69
+     - 4.76
+     - 0.98
    * - valid products
-     - 10.08, 10.30
-     - 9.83, 10.10
-     - 1.03, 1.02
+     - 10.89, 11.23
+     - 11.09, 11.38
+     - 0.98, 0.99
    * - product stacks' inner nets
-     - 0.95 to 6.72
-     - 1.01 to 6.41
-     - 0.87 to 1.05
+     - 1.01 to 7.76
+     - 1.01 to 7.98
+     - 0.97 to 1.06
 
-The chain's nets, the latch nodes and the clock agree within 15 percent. The estimate reads 18 to 24 percent low on ``p``, ``q`` and the common source and 40 percent low on the inputs, because it counts metal1 to metal4 only, and those nets have most of their terminals in the input pair's array, where the extraction also counts the poly, the local interconnect and their coupling to the diffusion. The inputs are the pair's gates, eight fingers a side of 0.9 um poly over thick oxide. A factor of 2 in either direction would show at once, so the estimate is fit for the sizer's wiring, with the shortfall of about a fifth on the pair's nets in mind. On the layout before this one the same comparison gave 0.77 to 1.10 on every net but the inputs, which gave 0.60 (the wiring study on commit af435cf).
+The chain's nets, the latch nodes and the clock agree within 16 percent. The estimate reads 18 to 24 percent low on ``p``, ``q`` and the common source, 27 percent low on the small nets between the second inverters' pull-downs and their clocked NMOS, and 40 percent low on the inputs, because it counts metal1 to metal4 only, and those nets have most of their terminals in the input pair's array, where the extraction also counts the poly, the local interconnect and their coupling to the diffusion. The inputs are the pair's gates, eight fingers a side of 0.9 um poly over thick oxide. A factor of 2 in either direction would show at once, so the estimate is fit for the sizer's wiring, with the shortfall of about a fifth on the pair's nets in mind. On the layout of commit 3a41cf4, before the reset devices, the same comparison gave 0.76 to 1.05 on every net but the inputs, which gave 0.60, and on the one before it 0.77 to 1.10 (the wiring study on commit af435cf).
 
 Commands
 --------

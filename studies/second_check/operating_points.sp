@@ -43,6 +43,8 @@ set devices = ( xlatch.xtail.msky130_fd_pr__nfet_01v8_lvt
 + xbuffers.xbuffer_y_n.msky130_fd_pr__nfet_01v8_lvt xbuffers.xbuffer_y_p.msky130_fd_pr__pfet_01v8_lvt
 + xbuffers.xsecond_x_n.msky130_fd_pr__nfet_01v8_lvt xbuffers.xsecond_x_p.msky130_fd_pr__pfet_01v8_lvt
 + xbuffers.xsecond_y_n.msky130_fd_pr__nfet_01v8_lvt xbuffers.xsecond_y_p.msky130_fd_pr__pfet_01v8_lvt
++ xbuffers.xsecond_x_clock_n.msky130_fd_pr__nfet_01v8_lvt xbuffers.xsecond_x_reset_p.msky130_fd_pr__pfet_01v8_lvt
++ xbuffers.xsecond_y_clock_n.msky130_fd_pr__nfet_01v8_lvt xbuffers.xsecond_y_reset_p.msky130_fd_pr__pfet_01v8_lvt
 + xoutputs.xoutp_drive_p.msky130_fd_pr__pfet_01v8_lvt xoutputs.xoutp_drive_n.msky130_fd_pr__nfet_01v8_lvt
 + xoutputs.xoutp_keep_p.msky130_fd_pr__pfet_01v8_lvt xoutputs.xoutp_keep_n.msky130_fd_pr__nfet_01v8_lvt
 + xoutputs.xoutn_drive_p.msky130_fd_pr__pfet_01v8_lvt xoutputs.xoutn_drive_n.msky130_fd_pr__nfet_01v8_lvt
@@ -55,6 +57,7 @@ set devices = ( xlatch.xtail.msky130_fd_pr__nfet_01v8_lvt
 + xflag.xproductn_loser_n.msky130_fd_pr__nfet_01v8_lvt xflag.xproductn_own_n.msky130_fd_pr__nfet_01v8_lvt
 + xflag.xproductn_claim_p.msky130_fd_pr__pfet_01v8_lvt xflag.xproductn_loser_p.msky130_fd_pr__pfet_01v8_lvt
 + xflag.xproductn_own_p.msky130_fd_pr__pfet_01v8_lvt xflag.xproductn_clock_p.msky130_fd_pr__pfet_01v8_lvt
++ xflag.xproductp_stack_p.msky130_fd_pr__pfet_01v8_lvt xflag.xproductn_stack_p.msky130_fd_pr__pfet_01v8_lvt
 + xflag.xvalid_p_n.msky130_fd_pr__nfet_01v8_lvt xflag.xvalid_n_n.msky130_fd_pr__nfet_01v8_lvt
 + xflag.xvalid_p_p.msky130_fd_pr__pfet_01v8_lvt xflag.xvalid_n_p.msky130_fd_pr__pfet_01v8_lvt )
 

@@ -8,30 +8,32 @@ A net's extracted wiring capacitance is the sum of every capacitor with a node o
 
 | net | estimate (fF) | extracted (fF) | estimate / extracted | resistors |
 |---|---|---|---|---|
-| clk | 18.81 | 22.19 | 0.85 | 31 |
-| flag.productn | 10.08 | 9.83 | 1.03 | 13 |
-| flag.productn_stack1 | 6.72 | 6.41 | 1.05 | 2 |
-| flag.productn_stack2 | 5.43 | 5.40 | 1.01 | 1 |
-| flag.productn_stack3 | 0.95 | 1.01 | 0.95 | 1 |
-| flag.productp | 10.30 | 10.10 | 1.02 | 13 |
-| flag.productp_stack1 | 6.72 | 6.41 | 1.05 | 2 |
-| flag.productp_stack2 | 5.43 | 5.40 | 1.01 | 1 |
-| flag.productp_stack3 | 0.95 | 1.01 | 0.95 | 1 |
-| flag.valid_stack | 1.37 | 1.58 | 0.87 | 1 |
+| buffers.xbb_stack | 1.40 | 1.92 | 0.73 | 1 |
+| buffers.ybb_stack | 1.40 | 1.92 | 0.73 | 1 |
+| clk | 24.62 | 29.25 | 0.84 | 46 |
+| flag.productn | 10.89 | 11.09 | 0.98 | 11 |
+| flag.productn_stack1 | 7.76 | 7.98 | 0.97 | 3 |
+| flag.productn_stack2 | 6.50 | 6.15 | 1.06 | 1 |
+| flag.productn_stack3 | 1.01 | 1.01 | 1.00 | 1 |
+| flag.productp | 11.23 | 11.38 | 0.99 | 13 |
+| flag.productp_stack1 | 7.76 | 7.98 | 0.97 | 3 |
+| flag.productp_stack2 | 6.50 | 6.15 | 1.06 | 1 |
+| flag.productp_stack3 | 1.01 | 1.01 | 1.00 | 1 |
+| flag.valid_stack | 1.61 | 1.61 | 1.00 | 1 |
 | inn | 8.70 | 14.42 | 0.60 | 15 |
 | inp | 8.70 | 14.40 | 0.60 | 15 |
 | latch.common | 14.11 | 17.26 | 0.82 | 51 |
-| latch.p | 13.68 | 17.98 | 0.76 | 19 |
-| latch.q | 13.63 | 17.93 | 0.76 | 20 |
-| outn | 20.16 | 19.81 | 1.02 | 15 |
-| outp | 20.16 | 19.80 | 1.02 | 15 |
-| valid | 5.53 | 6.16 | 0.90 | 13 |
-| x | 16.46 | 18.06 | 0.91 | 15 |
-| xb | 7.17 | 8.02 | 0.89 | 11 |
-| xbb | 11.74 | 12.46 | 0.94 | 8 |
-| y | 16.46 | 18.07 | 0.91 | 15 |
-| yb | 7.17 | 8.02 | 0.89 | 11 |
-| ybb | 11.74 | 12.47 | 0.94 | 8 |
+| latch.p | 13.38 | 17.69 | 0.76 | 19 |
+| latch.q | 13.33 | 17.64 | 0.76 | 20 |
+| outn | 17.25 | 17.98 | 0.96 | 18 |
+| outp | 17.25 | 17.98 | 0.96 | 18 |
+| valid | 4.69 | 4.76 | 0.98 | 12 |
+| x | 15.19 | 17.57 | 0.86 | 14 |
+| xb | 7.98 | 8.96 | 0.89 | 11 |
+| xbb | 16.35 | 17.57 | 0.93 | 10 |
+| y | 15.19 | 17.57 | 0.86 | 14 |
+| yb | 7.98 | 8.96 | 0.89 | 11 |
+| ybb | 16.35 | 17.58 | 0.93 | 10 |
 
 ## Latch nodes
 
@@ -39,14 +41,14 @@ The device capacitance is the node's diagonal entry in the capacitance matrix of
 
 | node | devices (fF) | extracted wiring (fF) | wiring / devices |
 |---|---|---|---|
-| x | 31.25 | 18.06 | 0.58 |
-| y | 31.25 | 18.07 | 0.58 |
-| latch.p | 61.11 | 17.98 | 0.29 |
-| latch.q | 61.11 | 17.93 | 0.29 |
+| x | 31.70 | 17.57 | 0.55 |
+| y | 31.70 | 17.57 | 0.55 |
+| latch.p | 61.11 | 17.69 | 0.29 |
+| latch.q | 61.11 | 17.64 | 0.29 |
 
 ## Extracted netlist
 
 | element | count |
 |---|---|
-| resistors | 1570 |
-| capacitors | 701 |
+| resistors | 1698 |
+| capacitors | 725 |
