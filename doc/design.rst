@@ -312,7 +312,7 @@ The table compares the ``decision`` bench on the schematic and on the extracted 
      - 0
      - 2
 
-The extracted delay is 1.86 times the schematic's at tt 27 C and 2.35 times at ss -40 C, against the target of 1.25 times. At ss -40 C, 1.14 V the search run at 22.5 uV does not resolve within its 10 ns, so the extracted netlist gives no trip point and no tau there. The bench's 640 MHz sequence puts every 1 mV input after a full-scale decision of the opposite sign, and on the extracted netlist both of its 1 mV decisions are wrong at the next evaluate edge at 30 of the 33 points. They end after their phase, the reset cuts them off, and the keeper holds the previous decision. After an opposite 1 mV decision, too, the next edge shows the previous decision at many points.
+The extracted delay is 1.86 times the schematic's at tt 27 C and 2.35 times at ss -40 C, against the target of 1.25 times. At ss -40 C, 1.14 V the search run at 22.5 uV does not resolve within its 10 ns, so the extracted netlist gives no trip point and no tau there. The bench's 640 MHz sequence puts every 1 mV input after a full-scale decision of the opposite sign, and on the extracted netlist both of its 1 mV decisions are wrong at the next evaluate edge at 30 of the 33 points (``signoff run signoff/sar_comparator.toml -j 8`` on commit 02b6075). They end after their phase, the reset cuts them off, and the keeper holds the previous decision. After an opposite 1 mV decision, too, the next edge shows the previous decision at many points. In a by-hand 640 MHz sequence of a negative full-scale input and then seven 1 mV inputs of alternating sign, run with the deck head and the extraction of each point's folder of that signoff run and not kept, the positive 1 mV decisions read wrong at the next edge at 30 of the 33 points, mostly because the outputs still held the full-scale decision. All seven read right only at ff 125 C, 1.17 and 1.20 V and at ff -40 C, 1.20 V.
 
 To see which nets cause the miss, we ran the deck by hand on the extraction of commit 3a41cf4, before the reset devices, with the capacitors of one group of nets removed at a time. There the extracted delay was 1.75 times the schematic's at tt 27 C and 1.72 times at ss -40 C, with a residue of the full-scale decision before each 1 mV phase helping the decision.
 
