@@ -208,7 +208,7 @@ The points without a figure, and why:
    * - ss -40 C, 1.14 V, ``trip_mv`` and ``tau_ps``
      - the search run at 22.5 uV does not resolve within its 10 ns
 
-The largest residues, at ss 125 C, 1.14 V and fs 125 C, 1.14 V (0.43 mV), are at points where the full-scale decision before the 1 mV phase ends after its own phase. The 1 mV decisions of the same-sign runs are right at every point. At 24 of the 33 points a first decision of 10 mV, and at the 8 points without a delay also one of full scale, does not reach the outputs within its phase. The post script notes each, and the 1 mV phase after it is still judged.
+The largest residues, 1.12 and 0.63 mV at ss 125 C, 1.14 and 1.17 V and 0.43 mV at fs 125 C, 1.14 V, are at points where the full-scale decision before the 1 mV phase ends after its own phase. The 1 mV decisions of the same-sign runs are right at every point. At 24 of the 33 points a first decision of 10 mV, and at the 8 points without a delay also one of full scale, does not reach the outputs within its phase. The post script notes each, and the 1 mV phase after it is still judged.
 
 At 1.05 V, the stretch row, nine of the eleven points give no delay. At seven of them the positive full-scale decision before the -1 mV phase does not end within its phase. At sf -40 C and ss -40 C the search run does not resolve and neither full-scale decision ends within its phase, and at ss 125 C the +1 mV phase after the negative full-scale decision ends with the wrong decision. The own row ``valid_flag_stale_hot`` reads 0 ps at ff, sf and fs 125 C, 1.14 V, and the planted fault ``valid_from_claims`` raises it, so signoff counts the fault as caught. ``long_tail`` still cannot be shown, because ``delay_1mv_cold`` fails on the clean design.
 
