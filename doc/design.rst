@@ -110,7 +110,7 @@ The latch and the logic after it are drawn as mirror images about the centre lin
 
 Each terminal reaches a metal3 track of its net in its own row through a via stack and, where it needs one, a metal2 stub. A source or drain via sits where its metal1 strip meets its track, so a strip that its track crosses needs no stub at all. The tracks of a row are spread evenly over the height that its cells give it, and then swapped as whole tracks while that shortens the stubs. Metal4 risers join a net's tracks in different rows. The package ``snelatch.layout`` does this in steps, one module each: ``placement`` (rows and the place of each cell along them), ``routing`` (stubs, tracks, risers and crossings), ``ring`` (the pair's guard ring and the row taps), ``floorplan`` (the heights and the drawing) and ``estimate`` (route lengths and wiring capacitance without Magic).
 
-The layout is 16.24 um by 73.16 um, 1189 um2 by signoff's bounding box, and its abstract is ``views/sar_comparator.lef``. Its extracted netlist holds 1698 resistors and 725 capacitors. The table gives the wiring capacitance of the main nets in the netlist that signoff extracts, summed over every capacitor on the net, so a coupling capacitor counts on both of its nets. The figures come from the wiring study (``studies/wiring``), on the extraction of the signoff run of commit 02b6075 for this layout and of ``signoff run --only drc,lvs,pex`` on commit 3a41cf4 for the layout before the reset devices of *Reset*. The device capacitance of the latch nodes comes from the study's operating point at the latch's metastable point, tt 27 C, 1.20 V on the schematic.
+The layout is 16.24 um by 73.16 um as its abstract ``views/sar_comparator.lef`` gives it, and 1189 um2 by signoff's bounding box. Its extracted netlist holds 1698 resistors and 725 capacitors. The area and the counts come from ``signoff run signoff/sar_comparator.toml -j 8`` and the wiring study on its extraction, on commit 02b6075. The table gives the wiring capacitance of the main nets in the netlist that signoff extracts, summed over every capacitor on the net, so a coupling capacitor counts on both of its nets. The figures come from the wiring study (``studies/wiring``), on the extraction of the signoff run of commit 02b6075 for this layout and of ``signoff run --only drc,lvs,pex`` on commit 3a41cf4 for the layout before the reset devices of *Reset*. The device capacitance of the latch nodes comes from the study's operating point at the latch's metastable point, tt 27 C, 1.20 V on the schematic.
 
 .. list-table:: Wiring capacitance, extracted
    :header-rows: 1
