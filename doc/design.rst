@@ -23,7 +23,7 @@ The block
      - decision, ``outp`` high when ``inp`` is above ``inn``, 10 fF load each
    * - ``valid``
      - output
-     - high once the outputs agree with this phase's decision; a decision that ends after the clock falls raises it in the reset phase
+     - high once the outputs agree with this phase's decision while ``clk`` is still high. At 640 MHz ``clk`` falls first at most corners, even after a full-scale input, and ``valid`` then stays low for that cycle (*Design review of the comparator plan*, *Findings on the extracted block*).
    * - ``vdd``, ``vss``
      - supply
      - 1.14 V to 1.20 V

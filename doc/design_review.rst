@@ -223,3 +223,8 @@ Findings on the extracted block
      - wrong at 15 of 22 points
      - clocked second inverters, precharged valid stacks, wider ``x`` and ``y`` resets (design notes, *Reset*)
      - own row ``same_sign_1mv``, all 33 points
+   * - ``valid`` late at 640 MHz
+     - by-hand 40-cycle 640 MHz sequence, extraction of commit 632f92f
+     - high before ``clk`` fell at 1 of 33 points
+     - none, port table narrowed
+     - ``delay_1mv`` on pending
